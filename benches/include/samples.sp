@@ -1,0 +1,15 @@
+* samples: coupler waves of a resistive load, each into its pin pair
+
+* Needs freq, gamma and delta. The load is gamma turned by delta degrees
+* towards inductive, so a positive delta always reads inductive; 0 dBm
+* incident, 10 dB coupling, 100 mV peak across each 50 ohm termination.
+.param side = {gamma >= 0 ? 1 : -1}
+.param ref_phase = {90 * (1 - side) + side * delta}
+vinc inc_open 0 sin(0 0.2 {freq} 0 0 0)
+rinc inc_open INC 50
+vref ref_open 0 sin(0 {0.2 * abs(gamma)} {freq} 0 0 {ref_phase})
+rref ref_open REF 50
+linc_rtn INC_RTN inc_rtn_w 1n
+rinc_rtn inc_rtn_w 0 0.5
+lref_rtn REF_RTN ref_rtn_w 1n
+rref_rtn ref_rtn_w 0 0.5

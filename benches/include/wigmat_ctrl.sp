@@ -1,0 +1,13 @@
+* wigmat_ctrl: SPICE view of the SystemVerilog counter under d_cosim
+
+* The counter runs in Icarus; the bridges turn its pins into VDDD levels.
+* Thresholds and edges follow the kit buffers that CODE drives.
+.model ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl.vvp"] delay=1e-12
+.model ctrl_in adc_bridge in_low={0.4*vddd} in_high={0.6*vddd} rise_delay=1e-12 fall_delay=1e-12
+.model ctrl_out dac_bridge out_low=0 out_high={vddd} t_rise=150p t_fall=150p
+
+.subckt wigmat_ctrl EN RST_N READY DEC CODE3 CODE2 CODE1 CODE0 VDDD VSS
+ain  [EN RST_N READY DEC] [en_d rst_d ready_d dec_d] ctrl_in
+actl [en_d rst_d ready_d dec_d] [c3 c2 c1 c0] ctrl_cosim
+aout [c3 c2 c1 c0] [CODE3 CODE2 CODE1 CODE0] ctrl_out
+.ends

@@ -1,0 +1,16 @@
+* WIGMAT loop: closed loop from code 0 on 63+j83 ohm for 24 EN periods
+
+.param freq=900e6 rload=63 xload=83
+.csparam stop_time=2.45e-6
+.csparam window_start=1.65e-6
+
+.include $ROOT/benches/include/supplies.sp
+
+* EN at 10 MHz, first rising edge at 100 ns; reset released at 30 ns
+ven en_open 0 pulse(0 {vddd} 99.9n 200p 200p 49.8n 100n)
+ren en_open EN 50
+vrst rst_open 0 pwl(0 0 30n 0 30.2n {vddd})
+rrst rst_open RST_N 50
+
+.include $ROOT/benches/include/loop_body.sp
+.end

@@ -1,0 +1,87 @@
+* WIGMAT ripple: zero-crossing shift under a 100 mV, 10 MHz supply square
+
+.param delta=0
+
+.include $ROOT/benches/include/supplies.sp
+.include $ROOT/benches/include/samples.sp
+.include $ROOT/build/netlist/wigmat_core.spice
+
+* ============================================================================
+* One decision per run at 110 ns, so the ripple has run a whole period
+* ============================================================================
+ven en_open 0 pulse(0 {vdd} 109.9n 200p 200p 20n 200n)
+ren en_open EN 50
+xcore INC INC_RTN REF REF_RTN EN DEC READY VDDA VSS wigmat_core
+xload DEC VSS VSS VDDD VDDD dec_buf sky130_fd_sc_hd__buf_2
+
+.control
+save v(DEC) v(VDDA) v(VSS)
+
+* ripple rising edge against the decision: -90 -70 -50 -30 -20 -10 -3 +2 ns,
+* so its edges sweep the whole EN period; the first case has no ripple
+let delays = vector(9)
+let delays[1] = 20n
+let delays[2] = 40n
+let delays[3] = 60n
+let delays[4] = 80n
+let delays[5] = 90n
+let delays[6] = 0
+let delays[7] = 7n
+let delays[8] = 12n
+let errors = vector(9)
+let bounce = 0
+let undecided = 0
+
+let case = 0
+while case < 9
+  let delay_now = delays[case]
+  alterparam ripple_delay = $&delay_now
+  if case = 0
+    alterparam ripple = 0
+  else
+    alterparam ripple = 0.1
+  end
+
+  * search on delta over +-16 deg: 7 decisions, 0.25 deg resolution
+  let delta_now = 0
+  let step = 8
+  let index = 0
+  while index < 7
+    alterparam delta = $&delta_now
+    reset
+    tran 20p 112n 0 20p
+    meas tran dec_level find v(DEC) at=111.9n
+    meas tran supply_level find v(VDDA) at=111.9n
+    let share = dec_level / supply_level
+    if share > 0.2 and share < 0.8
+      echo "DEC undecided in case" $&case "at delta" $&delta_now
+      let undecided = 1
+    end
+    if share > 0.5
+      let delta_now = delta_now - step
+    else
+      let delta_now = delta_now + step
+    end
+    let step = step / 2
+    let index = index + 1
+    if case > 0
+      meas tran vss_high max v(VSS) from=10n to=112n
+      meas tran vss_low min v(VSS) from=10n to=112n
+      if vss_high - vss_low > bounce
+        let bounce = vss_high - vss_low
+      end
+    end
+  end
+  let errors[case] = delta_now
+  echo "case" $&case "error_deg" $&delta_now
+  let case = case + 1
+end
+
+* an undecided latch voids the figure
+let shifts = abs(errors - errors[0])
+let shift_deg = max(shifts) + 100 * undecided
+let error_deg = errors[0]
+let vss_bounce_mv = bounce * 1e3
+print error_deg shift_deg vss_bounce_mv
+.endc
+.end

@@ -1,0 +1,157 @@
+=====================
+WIGMAT design review
+=====================
+
+1 Scope
+=======
+
+The plan was reviewed before any design work by reviewers who had only the
+requirements and the plan. Each finding below is a concrete failing case worked
+by hand, the fix that the plan took, and the bench or row of
+``signoff/wigmat.toml`` that covers it. A second review of the plan added the
+cases R1 to R4. Rows that are not met yet stand in ``signoff/pending``.
+
+2 Findings
+==========
+
+The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 9 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DR1
+     - Loop dithering on 63+j83 ohm: a switch turning off keeps its on bias
+       while its terminals start to swing, so a junction forward-biases for
+       4 to 30 ns after each falling edge.
+     - serious
+     - One DC level on each switch terminal in both states, or a re-bias that
+       settles within 5 ns of the falling edge.
+     - ``bank`` (junction_fwd_v over a transient stepping 0 to 15 and back),
+       ``bank_low_r``, ``tester_flips`` at ss_cold
+   * - DR2
+     - zc at gamma +-0.2: the incident termination's return current through
+       the VSS bond wire reaches the reflected pin, 13 to 19 deg of error.
+     - serious
+     - Each sample on its own pin pair, terminated across the pair; split
+       shunts and each limiter's INB on the sample's return.
+     - ``zc_corners`` at gamma -0.2 and +0.2, returns bonded separately in
+       every bench
+   * - DR3
+     - zc at 950 MHz: a 5:1 amplitude ratio at the limiters makes one path
+       limit a stage earlier, 5 to 8 deg of delay difference.
+     - serious
+     - Split corner near 300 MHz so that both limiter inputs stay within
+       2.5:1.
+     - ``limiter_delay`` (18 to 58 mV, 850 and 950 MHz), ``zc_corners``
+   * - DR4
+     - Limiter at 950 MHz and ss_hot: 35 dB in three stages at 0.4 V swing
+       reaches only 19 dB.
+     - serious
+     - Swing near 0.8 V peak differential, gain of 28 dB at ss_hot.
+     - ``limiter_gain``, ``limiter_swing``
+   * - DR5
+     - Gilbert cell at ss_cold, 1.71 V: with both inputs at one common mode
+       the lower pair leaves saturation.
+     - serious
+     - Both inputs AC-coupled; quad from VBQ and lower pair from VBL.
+     - ``gilbert_slope``, ``gilbert_headroom``, ``zc_corners`` at ss_cold
+   * - DR6
+     - First loop run: SINC carries the pin's DC while SREF sits at VCM, so
+       the incident limiter holds an offset that the carrier never crosses.
+     - serious
+     - Both limiter inputs AC-coupled through identical networks from VCM.
+     - ``loop_tt``, ``tester_flips``
+   * - DR7
+     - Ripple edge 3 to 10 ns before EN rises rings the bond wires and the
+       decoupling; 12 to 32 mV of VSS bounce leaves 3 deg at the latch.
+     - serious
+     - Separate sample returns and a damped VDDA decoupling. The ripple's
+       edges are benched across the whole EN period.
+     - ``ripple_shift``, with the VSS bounce printed
+   * - DR8
+     - zc_mismatch with small latch, quad and load devices: 6.4 deg at
+       3 sigma before the systematic part.
+     - serious
+     - Minimum sizes for the latch pair, the quad and the matched resistors.
+     - ``zc_mismatch``, ``latch_offset`` (20 samples)
+   * - DR9
+     - zc at ff_hot, 850 MHz: the RC spread moves the split corner outside the
+       limiter's design range.
+     - moderate
+     - Limiter input range taken over the RC spread and the band.
+     - ``zc_corners`` at ff_hot; crossing runs outside CI
+   * - DR10
+     - Bank at code 3: BANK_A peaks near the low codes, not at the tuned code.
+     - moderate
+     - Swings stated as maxima over all codes.
+     - ``bank``, every code
+   * - DR11
+     - Bank at ff_hot, off gate at 0 V: the oxide sees 1.93 to 1.97 V.
+     - moderate
+     - Oxide at most 1.95 V at every instant, set with the junction levels.
+     - ``bank_oxide``, ``bank_low_r_oxide``
+   * - DR12
+     - Supply ramp with EN running and RST_N at the end of the ramp: the
+       latch decides on its offset and the counter climbs to 15.
+     - moderate
+     - READY from the bias cell; the counter holds code 0 until READY.
+     - ``loop_ramp_settle``; the logic bench (not built yet)
+   * - DR13
+     - Planted faults rerun their rows at every corner: 60 to 100 CPU
+       minutes more.
+     - moderate
+     - Faults aimed at short rows; none at zc_mismatch.
+     - CI wall time in the README
+   * - DR14
+     - Filter with a 20 MHz first pole at ss: 2 deg of a step left after
+       40 ns.
+     - moderate
+     - Poles near 32 and 90 MHz from one resistor and capacitor type.
+     - ``filter_settle``, ``filter_ripple``
+   * - DR15
+     - The logic draws no current under d_cosim, so supply_ma leaves it out.
+     - minor
+     - The counter's 0.05 mA budget is added and named in the bench.
+     - ``active_current``
+   * - DR16
+     - junction_fwd_v is negative when every junction is reverse-biased.
+     - none
+     - Listed in the bench's as_printed so that its sign is explicit.
+     - ``bank_junction``
+   * - R1
+     - A 12.5 ohm antenna (|G| 0.6): passing code 2 to 5 at 950 MHz the bank
+       sees 1.45 V peak on BANK_A and 0.83 V at an on branch's midpoint,
+       against 0.98 and 0.42 V for 63+j83 ohm.
+     - serious
+     - Swings derived over every load up to |G| 0.6 and the band; the bank's
+       bias is set for them.
+     - ``bank_low_r_junction``, ``bank_low_r_oxide``
+   * - R2
+     - A ripple search that decides every 60 ns sees the ripple at a new
+       phase in each decision and reports about half of a 2.8 deg shift.
+     - serious
+     - Each decision of the search starts again from the operating point
+       with the ripple at the same position against EN, so every decision
+       of one search sees the same edge.
+     - ``ripple_shift``
+   * - R3
+     - No configuration judges zc and ripple on the extracted core, so 5 deg
+       of layout asymmetry could pass unseen.
+     - serious
+     - A configuration of kind analog for wigmat_core, holding the zc and
+       ripple rows on the extracted netlist. Not built yet; listed as
+       pending with the core's layout.
+     - ``signoff/pending`` (core-extracted)
+   * - R4
+     - 63-j83 ohm, the capacitive twin of the test load: the first plan's
+       bank saturates at code 15 with 60 ohm of reactance left.
+     - serious
+     - Bank resized: 0.585 pF plus 137 fF a code, so code 15 cancels
+       63-j83 ohm at 900 MHz and 63+j83 ohm falls between codes 1 and 2.
+     - ``loop_capacitive_gamma``

@@ -1,0 +1,68 @@
+# ============================================================================
+# post.py: figures of the loop and tester benches from their tables
+# ============================================================================
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from wigmat import loopfig
+from wigmat.waves import WaveError, read_table
+
+
+def loop_figures(table, freq, high, after=0.0):
+    edges = loopfig.decision_times(table, high)
+    edges = edges[edges > after]
+    codes = loopfig.codes_at(table, edges - 1e-9, high)
+    gammas = loopfig.gamma_before(table, edges - 1e-9, freq)
+    settle = loopfig.settle_periods(codes)
+    dither_codes, dither_gamma = loopfig.dither(codes, gammas)
+    lines = [f"code_{period + 1} = {code}" for period, code in enumerate(codes)]
+    lines += [f"gamma_{period + 1} = {gamma:.4f}" for period, gamma in enumerate(gammas)]
+    lines += [f"dither_low = {dither_codes[0]}", f"dither_high = {dither_codes[-1]}"]
+    lines += [f"settle_periods = {settle}", f"dither_gamma = {dither_gamma:.4f}"]
+    return lines
+
+
+def tester_figures(table, high):
+    edges = loopfig.decision_times(table, high)
+    codes = loopfig.codes_at(table, edges - 1e-9, high)
+    decisions = loopfig.decisions_at(table, edges + 20e-9, high)
+    expected = list(range(16))
+    if list(codes[:16]) != expected:
+        raise WaveError(f"codes at the decisions run {list(codes)}, not 0 to 15")
+    lines = [f"dec_{code} = {decision}" for code, decision in zip(codes[:16], decisions[:16])]
+    lines.append(f"flips = {loopfig.flips(decisions[:16])}")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m wigmat.post")
+    parser.add_argument("bench", choices=["loop", "tester"])
+    parser.add_argument("--freq", type=float, default=900e6)
+    parser.add_argument("--table", help="default: BENCH.dat in $SIGNOFF_DIR")
+    parser.add_argument("--vddd", type=float, help="default: $SIGNOFF_VDDD")
+    parser.add_argument("--after", type=float, default=0.0, help="count decisions after this time (s)")
+    args = parser.parse_args(argv)
+
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = Path(args.table or Path(folder, f"{args.bench}.dat"))
+    try:
+        if args.vddd is None and "SIGNOFF_VDDD" not in os.environ:
+            raise WaveError("no digital supply level: give --vddd or set SIGNOFF_VDDD")
+        high = args.vddd if args.vddd is not None else float(os.environ["SIGNOFF_VDDD"])
+        table = read_table(path)
+        if args.bench == "loop":
+            lines = loop_figures(table, args.freq, high, args.after)
+        else:
+            lines = tester_figures(table, high)
+    except WaveError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
