@@ -90,11 +90,11 @@ C {lab_pin.sym} 120 -270 0 1 {name=l14 lab=rs}
 C {lab_pin.sym} 80 -300 0 0 {name=l15 lab=nb}
 C {lab_pin.sym} 120 -300 0 1 {name=l16 lab=VSS}
 T {four units: gm set by RS} 145 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 100 -150 0 0 {name=RS W=1.41 L=25.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 100 -150 0 0 {name=RS W=1.41 L=24.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 100 -180 0 1 {name=l17 lab=rs}
 C {lab_pin.sym} 100 -120 0 1 {name=l18 lab=VSS}
 C {lab_pin.sym} 80 -150 0 0 {name=l19 lab=VSS}
-T {6 kohm sets 12 uA at tt} 125 -160 0 0 0.2 0.2 {}
+T {sets the 12.5 uA unit at tt} 125 -160 0 0 0.2 0.2 {}
 T {Start-up} 400 -640 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 450 -500 0 0 {name=MS1
 W=0.42
@@ -209,48 +209,16 @@ C {lab_pin.sym} 320 20 0 1 {name=l40 lab=VDDA}
 C {lab_pin.sym} 320 80 0 1 {name=l41 lab=IB3}
 C {lab_pin.sym} 280 50 0 0 {name=l42 lab=pb}
 C {lab_pin.sym} 320 50 0 1 {name=l43 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 550 50 0 0 {name=MP6
-W=8
-L=1
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 570 20 0 1 {name=l44 lab=VDDA}
-C {lab_pin.sym} 570 80 0 1 {name=l45 lab=VCM}
-C {lab_pin.sym} 530 50 0 0 {name=l46 lab=pb}
-C {lab_pin.sym} 570 50 0 1 {name=l47 lab=VDDA}
-T {12 uA into the VCM branch} 595 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 550 200 0 0 {name=RCM W=1.41 L=3 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 550 170 0 1 {name=l48 lab=VCM}
-C {lab_pin.sym} 550 230 0 1 {name=l49 lab=ncm}
-C {lab_pin.sym} 530 200 0 0 {name=l50 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 570 350 0 0 {name=MN3
-W=2
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 590 320 0 1 {name=l51 lab=ncm}
-C {lab_pin.sym} 590 380 0 1 {name=l52 lab=VSS}
-C {lab_pin.sym} 550 350 0 0 {name=l53 lab=ncm}
-C {lab_pin.sym} 590 350 0 1 {name=l54 lab=VSS}
-T {VCM near 1.0 V, tracks Vgs} 615 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 550 100 0 0 {name=RCT W=1.41 L=40.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 550 70 0 1 {name=l44 lab=VDDA}
+C {lab_pin.sym} 550 130 0 1 {name=l45 lab=VCM}
+C {lab_pin.sym} 530 100 0 0 {name=l46 lab=VSS}
+T {VCM at 0.614 of VDDA: 1.10 V at 1.8 V} 575 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 550 250 0 0 {name=RCB W=1.41 L=64.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 550 220 0 1 {name=l47 lab=VCM}
+C {lab_pin.sym} 550 280 0 1 {name=l48 lab=VSS}
+C {lab_pin.sym} 530 250 0 0 {name=l49 lab=VSS}
+T {same width as RCT, so the ratio holds} 575 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 50 0 0 {name=MP7
 W=16
 L=1
@@ -265,19 +233,24 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 820 20 0 1 {name=l55 lab=VDDA}
-C {lab_pin.sym} 820 80 0 1 {name=l56 lab=VBQ}
-C {lab_pin.sym} 780 50 0 0 {name=l57 lab=pb}
-C {lab_pin.sym} 820 50 0 1 {name=l58 lab=VDDA}
+C {lab_pin.sym} 820 20 0 1 {name=l50 lab=VDDA}
+C {lab_pin.sym} 820 80 0 1 {name=l51 lab=VBQ}
+C {lab_pin.sym} 780 50 0 0 {name=l52 lab=pb}
+C {lab_pin.sym} 820 50 0 1 {name=l53 lab=VDDA}
 T {24 uA into the VBQ and VBL branch} 845 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 200 0 0 {name=RQL W=1.41 L=70 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 800 170 0 1 {name=l59 lab=VBQ}
-C {lab_pin.sym} 800 230 0 1 {name=l60 lab=VBL}
-C {lab_pin.sym} 780 200 0 0 {name=l61 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 800 200 0 0 {name=RQL W=1.41 L=75.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 800 170 0 1 {name=l54 lab=VBQ}
+C {lab_pin.sym} 800 230 0 1 {name=l55 lab=VBL}
+C {lab_pin.sym} 780 200 0 0 {name=l56 lab=VSS}
 T {0.4 V between VBQ and VBL} 825 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 820 350 0 0 {name=MN4
-W=4
-L=1
+C {sky130_fd_pr/res_high_po.sym} 800 350 0 0 {name=RLD W=1.41 L=56.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 800 320 0 1 {name=l57 lab=VBL}
+C {lab_pin.sym} 800 380 0 1 {name=l58 lab=vrep}
+C {lab_pin.sym} 780 350 0 0 {name=l59 lab=VSS}
+T {0.3 V of tail headroom above the replica} 825 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 820 500 0 0 {name=MN4
+W=2.4
+L=0.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -289,21 +262,21 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 840 320 0 1 {name=l62 lab=VBL}
-C {lab_pin.sym} 840 380 0 1 {name=l63 lab=VSS}
-C {lab_pin.sym} 800 350 0 0 {name=l64 lab=VBL}
-C {lab_pin.sym} 840 350 0 1 {name=l65 lab=VSS}
-T {VBL tracks the lower pair's Vgs} 865 360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 840 470 0 1 {name=l60 lab=vrep}
+C {lab_pin.sym} 840 530 0 1 {name=l61 lab=VSS}
+C {lab_pin.sym} 800 500 0 0 {name=l62 lab=vrep}
+C {lab_pin.sym} 840 500 0 1 {name=l63 lab=VSS}
+T {lower-pair finger replica at its current density} 865 510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 200 0 0 {name=CCM model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1000 170 0 1 {name=l66 lab=VCM}
-C {lab_pin.sym} 1000 230 0 1 {name=l67 lab=VSS}
+C {lab_pin.sym} 1000 170 0 1 {name=l64 lab=VCM}
+C {lab_pin.sym} 1000 230 0 1 {name=l65 lab=VSS}
 T {1 pF bias decoupling} 1025 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 200 0 0 {name=CBQ model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1100 170 0 1 {name=l68 lab=VBQ}
-C {lab_pin.sym} 1100 230 0 1 {name=l69 lab=VSS}
+C {lab_pin.sym} 1100 170 0 1 {name=l66 lab=VBQ}
+C {lab_pin.sym} 1100 230 0 1 {name=l67 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 200 0 0 {name=CBL model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1200 170 0 1 {name=l70 lab=VBL}
-C {lab_pin.sym} 1200 230 0 1 {name=l71 lab=VSS}
+C {lab_pin.sym} 1200 170 0 1 {name=l68 lab=VBL}
+C {lab_pin.sym} 1200 230 0 1 {name=l69 lab=VSS}
 T {READY: reference current in range} -300 500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -200 600 0 0 {name=MP8
 W=8
@@ -319,15 +292,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} -180 570 0 1 {name=l72 lab=VDDA}
-C {lab_pin.sym} -180 630 0 1 {name=l73 lab=sense}
-C {lab_pin.sym} -220 600 0 0 {name=l74 lab=pb}
-C {lab_pin.sym} -180 600 0 1 {name=l75 lab=VDDA}
+C {lab_pin.sym} -180 570 0 1 {name=l70 lab=VDDA}
+C {lab_pin.sym} -180 630 0 1 {name=l71 lab=sense}
+C {lab_pin.sym} -220 600 0 0 {name=l72 lab=pb}
+C {lab_pin.sym} -180 600 0 1 {name=l73 lab=VDDA}
 T {12 uA copy} -155 610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -200 750 0 0 {name=RR W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} -200 720 0 1 {name=l76 lab=sense}
-C {lab_pin.sym} -200 780 0 1 {name=l77 lab=VSS}
-C {lab_pin.sym} -220 750 0 0 {name=l78 lab=VSS}
+C {lab_pin.sym} -200 720 0 1 {name=l74 lab=sense}
+C {lab_pin.sym} -200 780 0 1 {name=l75 lab=VSS}
+C {lab_pin.sym} -220 750 0 0 {name=l76 lab=VSS}
 T {1.25 V at full current, inverter trips near 70 %} -175 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 600 0 0 {name=MP9
 W=1
@@ -343,10 +316,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 120 570 0 1 {name=l79 lab=VDDA}
-C {lab_pin.sym} 120 630 0 1 {name=l80 lab=ready_n}
-C {lab_pin.sym} 80 600 0 0 {name=l81 lab=sense}
-C {lab_pin.sym} 120 600 0 1 {name=l82 lab=VDDA}
+C {lab_pin.sym} 120 570 0 1 {name=l77 lab=VDDA}
+C {lab_pin.sym} 120 630 0 1 {name=l78 lab=ready_n}
+C {lab_pin.sym} 80 600 0 0 {name=l79 lab=sense}
+C {lab_pin.sym} 120 600 0 1 {name=l80 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 100 750 0 0 {name=MN5
 W=0.5
 L=0.5
@@ -361,10 +334,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 120 720 0 1 {name=l83 lab=ready_n}
-C {lab_pin.sym} 120 780 0 1 {name=l84 lab=VSS}
-C {lab_pin.sym} 80 750 0 0 {name=l85 lab=sense}
-C {lab_pin.sym} 120 750 0 1 {name=l86 lab=VSS}
+C {lab_pin.sym} 120 720 0 1 {name=l81 lab=ready_n}
+C {lab_pin.sym} 120 780 0 1 {name=l82 lab=VSS}
+C {lab_pin.sym} 80 750 0 0 {name=l83 lab=sense}
+C {lab_pin.sym} 120 750 0 1 {name=l84 lab=VSS}
 T {slow input: long devices} 145 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 350 600 0 0 {name=MP10
 W=1
@@ -380,10 +353,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 370 570 0 1 {name=l87 lab=VDDA}
-C {lab_pin.sym} 370 630 0 1 {name=l88 lab=READY}
-C {lab_pin.sym} 330 600 0 0 {name=l89 lab=ready_n}
-C {lab_pin.sym} 370 600 0 1 {name=l90 lab=VDDA}
+C {lab_pin.sym} 370 570 0 1 {name=l85 lab=VDDA}
+C {lab_pin.sym} 370 630 0 1 {name=l86 lab=READY}
+C {lab_pin.sym} 330 600 0 0 {name=l87 lab=ready_n}
+C {lab_pin.sym} 370 600 0 1 {name=l88 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 350 750 0 0 {name=MN6
 W=0.5
 L=0.15
@@ -398,7 +371,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 370 720 0 1 {name=l91 lab=READY}
-C {lab_pin.sym} 370 780 0 1 {name=l92 lab=VSS}
-C {lab_pin.sym} 330 750 0 0 {name=l93 lab=ready_n}
-C {lab_pin.sym} 370 750 0 1 {name=l94 lab=VSS}
+C {lab_pin.sym} 370 720 0 1 {name=l89 lab=READY}
+C {lab_pin.sym} 370 780 0 1 {name=l90 lab=VSS}
+C {lab_pin.sym} 330 750 0 0 {name=l91 lab=ready_n}
+C {lab_pin.sym} 370 750 0 1 {name=l92 lab=VSS}
