@@ -12,10 +12,13 @@ class WaveError(Exception):
 
 
 def read_table(path):
-    """Read a wrdata table written with wr_singlescale and wr_vecnames."""
+    """Read a wrdata table written with wr_singlescale and wr_vecnames.
+
+    Column names are folded to lower case, as ngspice folds node names.
+    """
     try:
         with open(path) as handle:
-            header = handle.readline().split()
+            header = handle.readline().lower().split()
             rows = []
             for number, line in enumerate(handle, start=2):
                 fields = line.split()

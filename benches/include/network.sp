@@ -36,3 +36,5 @@ rser ind_mid BANK_A 5
 rant BANK_B ant_mid {rload}
 lant ant_mid ant_c {lant}
 cant ant_c 0 {cant}
+* DC path for an antenna that ends in its series capacitor
+rcant ant_c 0 1G

@@ -1,0 +1,96 @@
+# WIGMAT design notes
+
+Each design failure met while building the circuit, with its cause and its fix.
+Figures name the run that made them and whether they come from the schematic.
+
+## 1 Netlisting and benches
+
+**Netlist without a subcircuit line.** xschem 3.4.7 wrote `**.subckt` (commented
+out) for every block. The variable that makes the top level a subcircuit is
+`top_is_subckt` in this version. The Makefile sets it, and each netlist rule
+fails when the file has no `.subckt` line.
+
+**Search decks refused by ngspice.** A parameter named `sgn` clashed with the
+built-in function of that name, and `pi` is not defined inside `.param`
+expressions. Both gave `Formula() error` and voided every zc run. The load
+side is now called `side` and the network uses the number for two pi.
+
+## 2 Split and terminations
+
+**Termination spread.** res_high_po moves by -12 % (ff_hot) to +11 % (ss_cold)
+against tt in `startup`-style operating-point runs of a 5.73 um wide unit, so a
+single poly termination cannot hold 50 ohm within 10 % at every corner. Both
+pairs use the same four units in parallel, so both samples move together and
+the sign-only decision does not see it; only the sample amplitude changes,
+which the limiter input range covers.
+
+## 3 Limiter
+
+**Gain of 24 dB with nfet_01v8 pairs.** With about 0.2 V left on the tail the
+pairs needed a Vgs near 0.8 V and ran at a gm/Id near 7. The pairs are now
+nfet_01v8_lvt, which raised gm/Id and the tails' headroom (35.4 dB at 950 MHz,
+`limiter` at tt).
+
+**Supply current 1.29 mA instead of 1.5 mA.** A 2 um reference diode sat at
+0.85 V and left the tails 0.2 V, so they lost current. The reference is now
+5 um wide, the tails are sized 7 % over the ideal ratio, and VCM is 1.10 V.
+
+**Delay spread of 1.8 to 5 deg between 18 and 58 mV.** As a later stage
+compresses, its Miller input capacitance falls and the stage before it speeds
+up with amplitude. Cross-coupled neutralising devices, 0.88 of the pair width,
+roughly halved the spread and added 1.7 dB of gain.
+
+**Residual spread from stage 3.** Stage 3 drives the Gilbert cell's inputs and
+its delay falls as its input edges sharpen. The interstage high-pass corners
+of 50 to 58 MHz add a lead that grows with compression and offsets part of it;
+the offset does not track the RC corners, since one resistor type sets both.
+
+**Spread of 1.6 deg at ss_cold with VCM at 1.0 V.** The tails came near the
+triode region. VCM is 1.10 V from a divider of VDDA in the bias cell, which
+gives 1.048 V at 1.71 V and 1.158 V at 1.89 V (`startup` runs).
+
+**Swing of 0.49 V at ff_hot from an ideal 25 uA bias.** A fixed tail current
+with res_high_po at 0.89 of its typical value leaves 28.9 dB of gain at
+ff_hot, too little to limit 18 mV. A load raised for ff_hot pushed the delay
+spread to 2.3 deg elsewhere. The constant-gm bias cell scales the tails with
+the resistor, which holds the gain between 30.9 and 33.0 dB over the corners
+in a run with the bias cell in place of the ideal source.
+
+## 4 Gilbert cell and filter
+
+**Tail in the triode region.** With a fixed VBL of 0.9 V only 0.27 mA flowed.
+VBL is now the Vgs of a lower-pair replica plus 0.3 V, and the tail is wider
+at L 0.5 um (Vdsat near 0.13 V).
+
+**Lower-pair skew of -13 deg.** With the incident sample on the quad and the
+reflected one on the lower pair, the cell read -12.9 deg at 90 deg at tt
+(-11.8 to -14.1 deg over the corners). The lower pair's current reaches the
+drains about 40 ps late, while the quad switches at once, because the quad's
+shared source swings about 0.35 V on each reflected edge. A keep-alive
+current of 25 uA per source node gave -11 deg and L 0.15 um quads -8 deg. The
+cell is now two half-current cells on shared loads, one with each sample on
+its quad, so the skew cancels: 0.000 deg nominal and 0.22 deg sigma over 20
+mismatch samples at tt. Each input drives two identical coupling networks, one
+biased from VBQ and one from VBL, so all inputs see the same load.
+
+**Filter at 32 and 90 MHz.** The 2f residue was 0.23 deg at tt and 0.32 deg at
+ff_hot with one cell. After the change to two cells, a filter with poles near
+25 and 54 MHz missed settling after a large step (over 44 ns at ss_hot). Both
+sections now have time constants near 3.5 ns, with a light 10 kohm second
+section and 0.30 pF plus the latch on each output (poles near 32 and 65 MHz).
+
+## 5 Latch
+
+**Offset that followed the held state.** A NAND SR latch straight on the
+StrongARM outputs gave 6.5 mV of offset, because the NAND input capacitance
+depends on the state that it holds. Inverters now buffer the StrongARM
+outputs into a NOR SR latch.
+
+**Offset sigma of 6.7 mV.** Minimum-size cross-coupled pairs set it. They are
+now 2 um2 at L 0.15 um with a current-limited tail: 2.79 mV sigma over 20
+samples at tt (`latch`). At L 0.5 um the same pairs resolved in 1.98 ns at
+ss_hot; at L 0.15 um they take 1.49 ns.
+
+**DEC glitch.** A metastable decision can pulse DEC high for about 0.5 ns
+before it settles. The counter samples DEC on the falling edge of EN, 50 ns
+later, so the glitch never reaches the code.
