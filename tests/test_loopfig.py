@@ -15,34 +15,54 @@ FREQ = 900e6
 HIGH = 1.8
 
 
+def walking(codes):
+    """Decisions of a working loop: down (1) wherever the next code is lower."""
+    decisions = [1 if after < before else 0 for before, after in zip(codes, codes[1:])]
+    return decisions + [1 - decisions[-1]]
+
+
 def test_settle_counts_periods_to_final_band():
     codes = [0, 0, 0, 1, 2, 3, 4, 5, 6, 5, 6, 5, 6, 5, 6, 5, 6, 5]
-    assert loopfig.settle_periods(codes) == 8
+    assert loopfig.settle_periods(codes, walking(codes)) == 8
 
 
 def test_settle_ignores_early_visit_to_band():
     codes = [5, 9, 0, 1, 2, 3, 4, 5, 6, 5, 6, 5, 6, 5, 6, 5, 6]
-    assert loopfig.settle_periods(codes) == 8
+    assert loopfig.settle_periods(codes, walking(codes)) == 8
 
 
-def test_settle_constant_code_band():
-    codes = [0, 1, 2, 3, 4, 5, 5, 5, 5, 5, 5, 5, 5, 5]
-    assert loopfig.settle_periods(codes) == 5
+def test_settle_at_a_rail_pushed_by_the_decisions():
+    codes = [0, 1, 2, 1, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0]
+    assert loopfig.settle_periods(codes, [1] * len(codes)) == 4
+    codes = [12, 13, 14, 15, 15, 15, 15, 15, 15, 15, 15, 15, 15]
+    assert loopfig.settle_periods(codes, [0] * len(codes)) == 3
+
+
+def test_settle_stuck_code_fails():
+    codes = [0] * 24
+    assert loopfig.settle_periods(codes, [0] * 24) == 25
+    codes = [5] * 24
+    assert loopfig.settle_periods(codes, [1] * 24) == 25
 
 
 def test_settle_still_walking_fails():
     codes = [0] * 4 + list(range(14))
-    assert loopfig.settle_periods(codes) == len(codes) + 1
+    assert loopfig.settle_periods(codes, walking(codes)) == len(codes) + 1
 
 
 def test_settle_wide_dither_fails():
     codes = [0, 1, 2, 3] + [3, 5] * 6
-    assert loopfig.settle_periods(codes) == len(codes) + 1
+    assert loopfig.settle_periods(codes, walking(codes)) == len(codes) + 1
 
 
 def test_settle_too_short_fails():
     with pytest.raises(WaveError):
-        loopfig.settle_periods([1, 2, 3])
+        loopfig.settle_periods([1, 2, 3], [0, 0, 1])
+
+
+def test_settle_needs_a_decision_for_each_code():
+    with pytest.raises(WaveError):
+        loopfig.settle_periods([0] * 12, [0] * 11)
 
 
 def test_dither_takes_worst_gamma_either_order():
@@ -73,6 +93,8 @@ def synthetic_loop(codes, gamma, periods, high=HIGH):
     code = np.array(codes)[period]
     for bit in range(4):
         table[f"v(code{bit})"] = high * ((code >> bit) & 1)
+    decisions = np.array(walking(list(codes)))
+    table["v(xtop.dec)"] = high * decisions[period]
     return table
 
 

@@ -54,19 +54,29 @@ def gamma_before(table, times, freq, cycles=GAMMA_CYCLES):
     return np.array(result)
 
 
-def settle_periods(codes, tail=TAIL_PERIODS):
+def settle_periods(codes, decisions, tail=TAIL_PERIODS):
     """EN periods until the code stays within one LSB of its final value.
 
     The final value is the mean of the codes that the last periods dither
-    between, so a dither pair is its own band. A loop still walking at the
-    end gives one period more than the run.
+    between, so a dither pair is its own band. A code that stays put counts
+    as settled only at a rail that the decisions push against (code 0 with
+    every decision inductive, code 15 with every one capacitive), because a
+    working sign loop always moves otherwise. A loop still walking or stuck
+    gives one period more than the run.
     """
     codes = list(codes)
+    decisions = list(decisions)
     if len(codes) <= tail:
         raise WaveError("too few periods to judge settling")
+    if len(decisions) != len(codes):
+        raise WaveError(f"{len(decisions)} decisions for {len(codes)} codes")
     final = sorted(set(codes[-tail:]))
     if final[-1] - final[0] > 1:
         return len(codes) + 1
+    if len(final) == 1:
+        pushed = set(decisions[-tail:])
+        if not ((final[0] == 0 and pushed == {1}) or (final[0] == 15 and pushed == {0})):
+            return len(codes) + 1
     centre = (final[0] + final[-1]) / 2
     for period in range(len(codes)):
         if all(abs(code - centre) <= 1 for code in codes[period:]):

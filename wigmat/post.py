@@ -15,10 +15,12 @@ def loop_figures(table, freq, high, after=0.0):
     edges = loopfig.decision_times(table, high)
     edges = edges[edges > after]
     codes = loopfig.codes_at(table, edges - 1e-9, high)
+    decisions = loopfig.decisions_at(table, edges + 20e-9, high)
     gammas = loopfig.gamma_before(table, edges - 1e-9, freq)
-    settle = loopfig.settle_periods(codes)
+    settle = loopfig.settle_periods(codes, decisions)
     dither_codes, dither_gamma = loopfig.dither(codes, gammas)
     lines = [f"code_{period + 1} = {code}" for period, code in enumerate(codes)]
+    lines += [f"dec_{period + 1} = {decision}" for period, decision in enumerate(decisions)]
     lines += [f"gamma_{period + 1} = {gamma:.4f}" for period, gamma in enumerate(gammas)]
     lines += [f"dither_low = {dither_codes[0]}", f"dither_high = {dither_codes[-1]}"]
     lines += [f"settle_periods = {settle}", f"dither_gamma = {dither_gamma:.4f}"]

@@ -1,9 +1,10 @@
 * wigmat_ctrl: SPICE view of the SystemVerilog counter under d_cosim
 
 * The counter runs in Icarus; the bridges turn its pins into VDDD levels.
-* Thresholds and edges follow the kit buffers that CODE drives.
+* The input bridge has one threshold: a band between two thresholds reads
+* as X, and Verilog counts 1 to X and X to 0 as two falling edges.
 .model ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl.vvp"] delay=1e-12
-.model ctrl_in adc_bridge in_low={0.4*vddd} in_high={0.6*vddd} rise_delay=1e-12 fall_delay=1e-12
+.model ctrl_in adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=1e-12 fall_delay=1e-12
 .model ctrl_out dac_bridge out_low=0 out_high={vddd} t_rise=150p t_fall=150p
 
 .subckt wigmat_ctrl EN RST_N READY DEC CODE3 CODE2 CODE1 CODE0 VDDD VSS

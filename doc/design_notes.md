@@ -94,3 +94,18 @@ ss_hot; at L 0.15 um they take 1.49 ns.
 **DEC glitch.** A metastable decision can pulse DEC high for about 0.5 ns
 before it settles. The counter samples DEC on the falling edge of EN, 50 ns
 later, so the glitch never reaches the code.
+
+## 6 Counter under d_cosim
+
+**Code held at X.** The first loop run kept every code bit low for 24
+periods. The counter's asynchronous reset acts on the falling edge of RST_N,
+and a bench that held RST_N low from t = 0 gave the Verilog model no edge, so
+CODE stayed X. The loop benches now pull RST_N low a few nanoseconds after
+the start (after 20 ns of the supply ramp in `loop_ramp`).
+
+**Two steps for each falling edge.** The next run dithered between codes 0
+and 2. The input bridge had thresholds at 40 % and 60 % of VDDD, and an input
+between them reads as X; with 20 ps time steps EN passed 1, X and 0, and
+Verilog counts both 1 to X and X to 0 as falling edges. The bridge now has a
+single threshold at half of VDDD. A run of the bridge alone with 20 ps steps
+counted 4, 6, 8 and 10 before the change and 1, 2, 3 and 4 after it.
