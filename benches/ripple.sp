@@ -79,7 +79,7 @@ end
 
 * an undecided latch voids the figure
 let shifts = abs(errors - errors[0])
-let shift_deg = max(shifts) + 100 * undecided
+let shift_deg = vecmax(shifts) + 100 * undecided
 let error_deg = errors[0]
 let vss_bounce_mv = bounce * 1e3
 print error_deg shift_deg vss_bounce_mv

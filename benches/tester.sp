@@ -31,7 +31,10 @@ xload DEC VSS VSS VDDD VDDD dec_buf sky130_fd_sc_hd__buf_2
 
 .control
 save v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(EN) v(DEC)
+set bankpath = xbank
+.include $ROOT/benches/include/junction_save.sp
 tran 20p 1.65u 0 20p
+.include $ROOT/benches/include/junction_measure.sp
 set wr_singlescale
 set wr_vecnames
 wrdata tester.dat v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(EN) v(DEC)

@@ -43,13 +43,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m wigmat.post")
     parser.add_argument("bench", choices=["loop", "tester"])
     parser.add_argument("--freq", type=float, default=900e6)
-    parser.add_argument("--table", help="default: BENCH.dat in $SIGNOFF_DIR")
+    parser.add_argument("--table", help="default: BENCH.dat; a relative path is in $SIGNOFF_DIR")
     parser.add_argument("--vddd", type=float, help="default: $SIGNOFF_VDDD")
     parser.add_argument("--after", type=float, default=0.0, help="count decisions after this time (s)")
     args = parser.parse_args(argv)
 
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    path = Path(args.table or Path(folder, f"{args.bench}.dat"))
+    path = Path(folder, args.table or f"{args.bench}.dat")
     try:
         if args.vddd is None and "SIGNOFF_VDDD" not in os.environ:
             raise WaveError("no digital supply level: give --vddd or set SIGNOFF_VDDD")

@@ -15,7 +15,10 @@ xtop INC INC_RTN REF REF_RTN BANK_A BANK_B EN RST_N CODE3 CODE2 CODE1 CODE0
 .control
 save v(wave_fwd) v(wave_rev) v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(EN) v(xtop.dec)
 + i(vvdda) i(vvddd)
+set bankpath = xtop.xbank
+.include $ROOT/benches/include/junction_save.sp
 tran 20p $&stop_time 0 20p
+.include $ROOT/benches/include/junction_measure.sp
 
 * supply current over the last eight periods; the counter's 0.05 mA is the
 * budget's estimate, since the logic draws nothing under d_cosim

@@ -109,3 +109,42 @@ between them reads as X; with 20 ps time steps EN passed 1, X and 0, and
 Verilog counts both 1 to X and X to 0 as falling edges. The bridge now has a
 single threshold at half of VDDD. A run of the bridge alone with 20 ps steps
 counted 4, 6, 8 and 10 before the change and 1, 2, 3 and 4 after it.
+
+## 7 Capacitor bank
+
+The first cut keeps one DC level on every switch terminal and moves only the
+gates. Each branch is MIM, two nfet_01v8 in series, MIM; each device sits in
+its own p-well in deep n-well, the p-well fed from VPW and the deep n-well
+from VDDD through high-value res_high_po. A string sets the source and drain
+level VSD at 0.35 of VDDD (0.63 V at 1.8 V) and VPW near 8 mV. The gates are
+driven through resistors (about 5 ns) by two inverters on VDDD.
+
+**Junctions forward at turn-on.** When a gate rises it pulls the floating
+p-well up before the channel forms, while the source and drain sit on 2 to
+5 pF of MIM and move much less: 0.2 to 0.34 V forward within about 5 ns of a
+bit turning on in the first version. Not fixed yet. The candidates are a
+p-well bootstrapped to its channel through explicit capacitors, or half-size
+dummies on the opposite drive to cancel the gate charge.
+
+**Junctions forward in the off state at low codes.** The A-side node follows
+BANK_A (0.96 V peak at code 0), the p-well follows about a third of that, and
+the middle node barely moves, so the two-device stack does not share the
+voltage: about 0.6 V of swing against 0.4 V of DC margin. VSD at 0.72 V cut
+the forward voltage to 0.06 V but dropped Q to 10.8. The best version leaves
++0.111 V (`bank` at tt), so `bank_junction` stands in the pending list.
+
+**Q of 7.7 after a large bit turned on.** The gate step moved the source and
+drain DC by 0.2 to 0.3 V, which took microseconds to recover through bias
+resistors of 200 kohm scale. They are now of 50 kohm scale, and Q at code 8 is
+24 (q_min 20.9 at code 15, `bank` at tt).
+
+**Kit diodes at their drawn area.** With `area` in um2 the kit's well diodes
+went singular at the operating point, the p-well settled at -0.1 V or
++1.02 V, and the time step fell to 4 ps. The diodes now carry their whole
+capacitance as perimeter (area 0), sized for about 1.5 V of reverse bias, so
+their C-V is constant. This is a modelling workaround, and it stays in these
+notes until the well junctions are modelled at their real areas.
+
+**Bond-wire ringing.** The 1 nH wires rang with an undamped decoupling
+capacitor and forced 4 ps steps. A 10 pF MIM in series with an always-on
+100 um nfet damps it, and the steps are back at 25 ps.
