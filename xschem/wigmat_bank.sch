@@ -104,24 +104,16 @@ C {lab_pin.sym} 300 170 0 1 {name=l38 lab=VDDD}
 C {lab_pin.sym} 300 230 0 1 {name=l39 lab=DA0}
 C {lab_pin.sym} 280 200 0 0 {name=l40 lab=VSS}
 T {deep n-well bootstrap} 325 215 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 400 200 0 0 {name=DWA0
-model=diode_pw2nd_05v5
-area=0
-perim=1789e6
-spiceprefix=X
-}
+C {capa.sym} 400 200 0 0 {name=CWA0
+value=28.2f}
 C {lab_pin.sym} 400 230 0 1 {name=l41 lab=PA0}
 C {lab_pin.sym} 400 170 0 1 {name=l42 lab=DA0}
-T {p-well to deep n-well} 425 215 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 500 200 0 0 {name=DSA0
-model=model__parasitic__diode_ps2dn
-area=0
-perim=57e6
-spiceprefix=X
-}
+T {p-well to deep n-well junction estimate} 425 215 0 0 0.2 0.2 {}
+C {capa.sym} 500 200 0 0 {name=CSA0
+value=32.2f}
 C {lab_pin.sym} 500 230 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 500 170 0 1 {name=l44 lab=DA0}
-T {deep n-well to substrate} 525 215 0 0 0.2 0.2 {}
+T {deep n-well to substrate junction estimate} 525 215 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MB0
 W=100
 L=0.15
@@ -152,20 +144,12 @@ C {sky130_fd_pr/res_high_po.sym} 1000 200 0 0 {name=RNB0 W=0.35 L=879.68 model=r
 C {lab_pin.sym} 1000 170 0 1 {name=l55 lab=VDDD}
 C {lab_pin.sym} 1000 230 0 1 {name=l56 lab=DB0}
 C {lab_pin.sym} 980 200 0 0 {name=l57 lab=VSS}
-C {sky130_fd_pr/diode.sym} 1100 200 0 0 {name=DWB0
-model=diode_pw2nd_05v5
-area=0
-perim=1789e6
-spiceprefix=X
-}
+C {capa.sym} 1100 200 0 0 {name=CWB0
+value=28.2f}
 C {lab_pin.sym} 1100 230 0 1 {name=l58 lab=PB0}
 C {lab_pin.sym} 1100 170 0 1 {name=l59 lab=DB0}
-C {sky130_fd_pr/diode.sym} 1200 200 0 0 {name=DSB0
-model=model__parasitic__diode_ps2dn
-area=0
-perim=57e6
-spiceprefix=X
-}
+C {capa.sym} 1200 200 0 0 {name=CSB0
+value=32.2f}
 C {lab_pin.sym} 1200 230 0 1 {name=l60 lab=VSS}
 C {lab_pin.sym} 1200 170 0 1 {name=l61 lab=DB0}
 C {sky130_fd_pr/res_high_po.sym} 200 450 0 0 {name=RS00 W=0.35 L=152.54 model=res_high_po spiceprefix=X mult=1}
@@ -320,24 +304,16 @@ C {lab_pin.sym} 2300 170 0 1 {name=l107 lab=VDDD}
 C {lab_pin.sym} 2300 230 0 1 {name=l108 lab=DA1}
 C {lab_pin.sym} 2280 200 0 0 {name=l109 lab=VSS}
 T {deep n-well bootstrap} 2325 215 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 2400 200 0 0 {name=DWA1
-model=diode_pw2nd_05v5
-area=0
-perim=3343e6
-spiceprefix=X
-}
+C {capa.sym} 2400 200 0 0 {name=CWA1
+value=50.1f}
 C {lab_pin.sym} 2400 230 0 1 {name=l110 lab=PA1}
 C {lab_pin.sym} 2400 170 0 1 {name=l111 lab=DA1}
-T {p-well to deep n-well} 2425 215 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 2500 200 0 0 {name=DSA1
-model=model__parasitic__diode_ps2dn
-area=0
-perim=88e6
-spiceprefix=X
-}
+T {p-well to deep n-well junction estimate} 2425 215 0 0 0.2 0.2 {}
+C {capa.sym} 2500 200 0 0 {name=CSA1
+value=49.2f}
 C {lab_pin.sym} 2500 230 0 1 {name=l112 lab=VSS}
 C {lab_pin.sym} 2500 170 0 1 {name=l113 lab=DA1}
-T {deep n-well to substrate} 2525 215 0 0 0.2 0.2 {}
+T {deep n-well to substrate junction estimate} 2525 215 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=MB1
 W=200
 L=0.15
@@ -368,20 +344,12 @@ C {sky130_fd_pr/res_high_po.sym} 3000 200 0 0 {name=RNB1 W=0.35 L=438.03 model=r
 C {lab_pin.sym} 3000 170 0 1 {name=l124 lab=VDDD}
 C {lab_pin.sym} 3000 230 0 1 {name=l125 lab=DB1}
 C {lab_pin.sym} 2980 200 0 0 {name=l126 lab=VSS}
-C {sky130_fd_pr/diode.sym} 3100 200 0 0 {name=DWB1
-model=diode_pw2nd_05v5
-area=0
-perim=3343e6
-spiceprefix=X
-}
+C {capa.sym} 3100 200 0 0 {name=CWB1
+value=50.1f}
 C {lab_pin.sym} 3100 230 0 1 {name=l127 lab=PB1}
 C {lab_pin.sym} 3100 170 0 1 {name=l128 lab=DB1}
-C {sky130_fd_pr/diode.sym} 3200 200 0 0 {name=DSB1
-model=model__parasitic__diode_ps2dn
-area=0
-perim=88e6
-spiceprefix=X
-}
+C {capa.sym} 3200 200 0 0 {name=CSB1
+value=49.2f}
 C {lab_pin.sym} 3200 230 0 1 {name=l129 lab=VSS}
 C {lab_pin.sym} 3200 170 0 1 {name=l130 lab=DB1}
 C {sky130_fd_pr/res_high_po.sym} 2200 450 0 0 {name=RS10 W=0.35 L=74.47 model=res_high_po spiceprefix=X mult=1}
@@ -536,24 +504,16 @@ C {lab_pin.sym} 4300 170 0 1 {name=l176 lab=VDDD}
 C {lab_pin.sym} 4300 230 0 1 {name=l177 lab=DA2}
 C {lab_pin.sym} 4280 200 0 0 {name=l178 lab=VSS}
 T {deep n-well bootstrap} 4325 215 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 4400 200 0 0 {name=DWA2
-model=diode_pw2nd_05v5
-area=0
-perim=6452e6
-spiceprefix=X
-}
+C {capa.sym} 4400 200 0 0 {name=CWA2
+value=93.9f}
 C {lab_pin.sym} 4400 230 0 1 {name=l179 lab=PA2}
 C {lab_pin.sym} 4400 170 0 1 {name=l180 lab=DA2}
-T {p-well to deep n-well} 4425 215 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 4500 200 0 0 {name=DSA2
-model=model__parasitic__diode_ps2dn
-area=0
-perim=150e6
-spiceprefix=X
-}
+T {p-well to deep n-well junction estimate} 4425 215 0 0 0.2 0.2 {}
+C {capa.sym} 4500 200 0 0 {name=CSA2
+value=83.1f}
 C {lab_pin.sym} 4500 230 0 1 {name=l181 lab=VSS}
 C {lab_pin.sym} 4500 170 0 1 {name=l182 lab=DA2}
-T {deep n-well to substrate} 4525 215 0 0 0.2 0.2 {}
+T {deep n-well to substrate junction estimate} 4525 215 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4800 0 0 0 {name=MB2
 W=400
 L=0.15
@@ -584,20 +544,12 @@ C {sky130_fd_pr/res_high_po.sym} 5000 200 0 0 {name=RNB2 W=0.35 L=217.21 model=r
 C {lab_pin.sym} 5000 170 0 1 {name=l193 lab=VDDD}
 C {lab_pin.sym} 5000 230 0 1 {name=l194 lab=DB2}
 C {lab_pin.sym} 4980 200 0 0 {name=l195 lab=VSS}
-C {sky130_fd_pr/diode.sym} 5100 200 0 0 {name=DWB2
-model=diode_pw2nd_05v5
-area=0
-perim=6452e6
-spiceprefix=X
-}
+C {capa.sym} 5100 200 0 0 {name=CWB2
+value=93.9f}
 C {lab_pin.sym} 5100 230 0 1 {name=l196 lab=PB2}
 C {lab_pin.sym} 5100 170 0 1 {name=l197 lab=DB2}
-C {sky130_fd_pr/diode.sym} 5200 200 0 0 {name=DSB2
-model=model__parasitic__diode_ps2dn
-area=0
-perim=150e6
-spiceprefix=X
-}
+C {capa.sym} 5200 200 0 0 {name=CSB2
+value=83.1f}
 C {lab_pin.sym} 5200 230 0 1 {name=l198 lab=VSS}
 C {lab_pin.sym} 5200 170 0 1 {name=l199 lab=DB2}
 C {sky130_fd_pr/res_high_po.sym} 4200 450 0 0 {name=RS20 W=0.35 L=35.43 model=res_high_po spiceprefix=X mult=1}
@@ -752,24 +704,16 @@ C {lab_pin.sym} 6300 170 0 1 {name=l245 lab=VDDD}
 C {lab_pin.sym} 6300 230 0 1 {name=l246 lab=DA3}
 C {lab_pin.sym} 6280 200 0 0 {name=l247 lab=VSS}
 T {deep n-well bootstrap} 6325 215 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 6400 200 0 0 {name=DWA3
-model=diode_pw2nd_05v5
-area=0
-perim=12671e6
-spiceprefix=X
-}
+C {capa.sym} 6400 200 0 0 {name=CWA3
+value=181.5f}
 C {lab_pin.sym} 6400 230 0 1 {name=l248 lab=PA3}
 C {lab_pin.sym} 6400 170 0 1 {name=l249 lab=DA3}
-T {p-well to deep n-well} 6425 215 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 6500 200 0 0 {name=DSA3
-model=model__parasitic__diode_ps2dn
-area=0
-perim=274e6
-spiceprefix=X
-}
+T {p-well to deep n-well junction estimate} 6425 215 0 0 0.2 0.2 {}
+C {capa.sym} 6500 200 0 0 {name=CSA3
+value=151.1f}
 C {lab_pin.sym} 6500 230 0 1 {name=l250 lab=VSS}
 C {lab_pin.sym} 6500 170 0 1 {name=l251 lab=DA3}
-T {deep n-well to substrate} 6525 215 0 0 0.2 0.2 {}
+T {deep n-well to substrate junction estimate} 6525 215 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 6800 0 0 0 {name=MB3
 W=800
 L=0.15
@@ -800,20 +744,12 @@ C {sky130_fd_pr/res_high_po.sym} 7000 200 0 0 {name=RNB3 W=0.35 L=106.8 model=re
 C {lab_pin.sym} 7000 170 0 1 {name=l262 lab=VDDD}
 C {lab_pin.sym} 7000 230 0 1 {name=l263 lab=DB3}
 C {lab_pin.sym} 6980 200 0 0 {name=l264 lab=VSS}
-C {sky130_fd_pr/diode.sym} 7100 200 0 0 {name=DWB3
-model=diode_pw2nd_05v5
-area=0
-perim=12671e6
-spiceprefix=X
-}
+C {capa.sym} 7100 200 0 0 {name=CWB3
+value=181.5f}
 C {lab_pin.sym} 7100 230 0 1 {name=l265 lab=PB3}
 C {lab_pin.sym} 7100 170 0 1 {name=l266 lab=DB3}
-C {sky130_fd_pr/diode.sym} 7200 200 0 0 {name=DSB3
-model=model__parasitic__diode_ps2dn
-area=0
-perim=274e6
-spiceprefix=X
-}
+C {capa.sym} 7200 200 0 0 {name=CSB3
+value=151.1f}
 C {lab_pin.sym} 7200 230 0 1 {name=l267 lab=VSS}
 C {lab_pin.sym} 7200 170 0 1 {name=l268 lab=DB3}
 C {sky130_fd_pr/res_high_po.sym} 6200 450 0 0 {name=RS30 W=0.35 L=15.91 model=res_high_po spiceprefix=X mult=1}

@@ -138,12 +138,18 @@ drain DC by 0.2 to 0.3 V, which took microseconds to recover through bias
 resistors of 200 kohm scale. They are now of 50 kohm scale, and Q at code 8 is
 24 (q_min 20.9 at code 15, `bank` at tt).
 
-**Kit diodes at their drawn area.** With `area` in um2 the kit's well diodes
-went singular at the operating point, the p-well settled at -0.1 V or
-+1.02 V, and the time step fell to 4 ps. The diodes now carry their whole
-capacitance as perimeter (area 0), sized for about 1.5 V of reverse bias, so
-their C-V is constant. This is a modelling workaround, and it stays in these
-notes until the well junctions are modelled at their real areas.
+**Kit diodes stalled the time step.** With `area` in um2 the kit's diode
+subcircuits went singular at the operating point, since their models scale
+the area once more under the header's `scale` option, and a workaround with
+the whole capacitance entered as perimeter made every run with conducting
+junctions crawl: the bank bench at ff_hot ran over 13 minutes against 45 s at
+tt, and the capacitive loop did not finish in 30 minutes. The well junctions
+are now estimated as capacitors, like wire loads: p-well to deep n-well and
+deep n-well to substrate, from the kit's pw2dn and ps2dn parameters at about
+1.8 V of reverse bias and the drawn well size (28 to 182 fF and 32 to 151 fF
+from bit 0 to bit 3). Their forward voltage is read from the well nodes, so
+`junction_fwd_v` still sees them; what the estimate leaves out is the current
+that a forward-biased junction would conduct.
 
 **Bond-wire ringing.** The 1 nH wires rang with an undamped decoupling
 capacitor and forced 4 ps steps. A 10 pF MIM in series with an always-on
