@@ -1,4 +1,7 @@
-* WIGMAT loop: closed loop from code 0 on 63+j83 ohm for 24 EN periods
+WIGMAT loop bench
+* ============================================================================
+* loop.sp: closed loop on 63+j83 ohm from code 0
+* ============================================================================
 
 .param freq=900e6 rload=63 xload=83
 .csparam stop_time=2.45e-6

@@ -1,4 +1,7 @@
-* WIGMAT loop_ramp: loop on 63+j83 ohm after a 1 us supply ramp
+WIGMAT loop_ramp bench
+* ============================================================================
+* loop_ramp.sp: closed loop after a 1 us supply ramp
+* ============================================================================
 
 .param freq=900e6 rload=63 xload=83
 .csparam stop_time=3.55e-6

@@ -1,4 +1,7 @@
-* WIGMAT ripple: zero-crossing shift under a 100 mV, 10 MHz supply square
+WIGMAT ripple bench
+* ============================================================================
+* ripple.sp: zero-crossing shift under supply ripple
+* ============================================================================
 
 .param delta=0
 

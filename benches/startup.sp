@@ -1,4 +1,7 @@
-* WIGMAT startup: bias cell start-up after supply ramps of 1 us and 10 ns
+WIGMAT startup bench
+* ============================================================================
+* startup.sp: bias start-up after 1 us and 10 ns ramps
+* ============================================================================
 
 * ============================================================================
 * Supplies through bond wires

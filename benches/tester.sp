@@ -1,4 +1,7 @@
-* WIGMAT tester: codes 0 to 15, one per EN period, decision at each
+WIGMAT tester bench
+* ============================================================================
+* tester.sp: one code sweep, decision flips counted
+* ============================================================================
 
 .param freq=900e6 rload=63 xload=83
 

@@ -1,4 +1,7 @@
-* WIGMAT zc: zero-crossing error of the decision at a resistive load
+WIGMAT zc bench
+* ============================================================================
+* zc.sp: zero-crossing error at a resistive load
+* ============================================================================
 
 .param delta=0
 

@@ -1,5 +1,8 @@
-* junction_measure: largest junction forward voltage and oxide voltage of
-* the bank's switches over the run; needs the variable bankpath
+* ============================================================================
+* junction_measure.sp: bank junction and oxide voltages over a run
+* ============================================================================
+
+* Needs the control variable bankpath, the bank's instance path.
 
 * Junctions: p-well to source and drain, p-well to deep n-well,
 * substrate to deep n-well. Oxide: gate to source, drain and p-well.

@@ -1,4 +1,6 @@
-* loop_body: network, macro and records of the closed-loop benches
+* ============================================================================
+* loop_body.sp: network, macro and records of the loop benches
+* ============================================================================
 
 * Needs the parameters freq, rload and xload, the supplies and EN and RST_N
 * sources, and the control parameters stop_time and window_start (start of

@@ -1,4 +1,6 @@
-* network: 0 dBm source, ideal 10 dB coupler, series inductor and antenna
+* ============================================================================
+* network.sp: source, ideal coupler, series inductor and antenna
+* ============================================================================
 
 * Needs the parameters freq, rload and xload. The reactance is a series
 * inductor when xload is positive and a series capacitor when negative;

@@ -1,4 +1,6 @@
-* samples: coupler waves of a resistive load, each into its pin pair
+* ============================================================================
+* samples.sp: coupler samples of a resistive load
+* ============================================================================
 
 * Needs freq, gamma and delta. The load is gamma turned by delta degrees
 * towards inductive, so a positive delta always reads inductive; 0 dBm

@@ -1,4 +1,6 @@
-* supplies: VDDA, VDDD and VSS through bond wires
+* ============================================================================
+* supplies.sp: supplies through bond wires, with optional ripple
+* ============================================================================
 
 * ripple sets a 10 MHz square (1 ns edges) on both supplies; its rising
 * edge comes at ripple_delay and every 100 ns after

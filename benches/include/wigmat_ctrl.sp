@@ -1,4 +1,6 @@
-* wigmat_ctrl: SPICE view of the SystemVerilog counter under d_cosim
+* ============================================================================
+* wigmat_ctrl.sp: SPICE view of the counter under d_cosim
+* ============================================================================
 
 * The counter runs in Icarus; the bridges turn its pins into VDDD levels.
 * The input bridge has one threshold: a band between two thresholds reads

@@ -154,3 +154,16 @@ that a forward-biased junction would conduct.
 **Bond-wire ringing.** The 1 nH wires rang with an undamped decoupling
 capacitor and forced 4 ps steps. A 10 pF MIM in series with an always-on
 100 um nfet damps it, and the steps are back at 25 ps.
+
+## 8 Limiter on the bias cell
+
+The `limiter` bench feeds the limiter from an ideal 25 uA source and a fixed
+VCM of 1.10 V, so it judges the block alone. A run of the same bench with
+`wigmat_bias` in their place (outside CI, all four corners) gave a swing of
+0.69 to 0.89 V and a gain of 32.0 to 36.0 dB, so the swing misses at ff_hot
+disappear; but the delay spread rose to 3.55 deg at ss_cold, and the
+limiter's current ran from 1.08 mA (ss_cold) to 1.99 mA (ff_hot), because the
+constant-gm reference scales the tails with the resistor. The detector as a
+whole still holds zc_corners within 3.6 deg on the bias cell. Not fixed yet:
+the limiter's tails want a current that tracks its loads less steeply, or a
+delay balance that holds over the bias spread.
