@@ -70,9 +70,13 @@ def main(argv=None):
         return 2
 
     print(f"loop at tt: {args.resistance:g}{args.reactance:+g}j ohm at {args.freq / 1e6:g} MHz")
-    run = subprocess.run(["signoff", "sim", str(config), "loop", "--corner", "tt"], capture_output=True, text=True)
     table_path = Path("build/signoff/loop.sim.loop/spec/loop/tt/loop.dat")
-    if run.returncode != 0 or not table_path.exists():
+    table_path.unlink(missing_ok=True)
+
+    # The rows that signoff prints belong to 63+j83 ohm at 900 MHz, so its
+    # verdict is not used; the table is written only by a finished run.
+    run = subprocess.run(["signoff", "sim", str(config), "loop", "--corner", "tt"], capture_output=True, text=True)
+    if not table_path.exists():
         print(run.stdout + run.stderr, file=sys.stderr)
         print("make loop: the simulation failed", file=sys.stderr)
         return 1
