@@ -144,3 +144,11 @@ def test_post_without_supply_level_fails(tmp_path, monkeypatch):
     path = tmp_path / "loop.dat"
     path.write_text(" time v(en)\n 0 0\n 1 1\n")
     assert main(["loop", "--table", str(path)]) == 1
+
+
+def test_edge_at_the_end_of_the_record_is_dropped():
+    table = synthetic_loop([0, 1, 2, 1, 2, 1, 2, 1, 2, 1], 0.3, 10)
+    keep = table["time"] <= 10 * 100e-9 + 10e-9
+    short = {name: values[keep] for name, values in table.items()}
+    assert len(loopfig.decision_times(table, HIGH)) == 10
+    assert len(loopfig.decision_times(short, HIGH)) == 9

@@ -32,8 +32,10 @@ def decisions_at(table, times, high):
 
 
 def decision_times(table, high):
-    """Rising edges of EN, where the latch decides."""
-    edges = crossings(column(table, "time"), column(table, "v(en)"), 0.5 * high, rising=True)
+    """Rising edges of EN, where the latch decides, with 30 ns of record after each."""
+    time = column(table, "time")
+    edges = crossings(time, column(table, "v(en)"), 0.5 * high, rising=True)
+    edges = edges[edges + 30e-9 <= time[-1]]
     if len(edges) < 2:
         raise WaveError("fewer than two EN edges")
     return edges
