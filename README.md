@@ -123,6 +123,8 @@ calls `make test`.
 
 ## 5 Layout of the repository
 
+The repository is laid out as follows.
+
 | Folder | Contents |
 |---|---|
 | xschem | one schematic for each block, symbols from `tools/symbol.py` |
