@@ -42,3 +42,10 @@ def test_deck_takes_load_and_frequency():
 def test_deck_without_parameter_line_fails():
     with pytest.raises(loop.LoadError):
         loop.deck_for("* no parameters\n", 63, 83, 900e6)
+
+
+def test_configuration_takes_the_project_library(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    text = loop.configuration(Path("build/loop/loop.sp"))
+    assert '"wigmat_bank"' in text and '"wigmat_split"' in text
+    assert 'deck    = "build/loop/loop.sp"' in text

@@ -7,6 +7,7 @@ import math
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 from wigmat.post import loop_figures
@@ -15,7 +16,8 @@ from wigmat.waves import WaveError, read_table
 BAND = (850e6, 950e6)
 DECK = Path("benches/loop.sp")
 PARAMS = re.compile(r"^\.param freq=\S+ rload=\S+ xload=\S+$", re.MULTILINE)
-CELLS = ["wigmat_split", "wigmat_limiter", "wigmat_gilbert", "wigmat_latch", "wigmat_bias", "wigmat_bank"]
+CONFIG = Path("signoff/wigmat.toml")
+TT_SUPPLY = 1.8
 
 
 class LoadError(ValueError):
@@ -37,13 +39,15 @@ def deck_for(text, resistance, reactance, freq):
     return PARAMS.sub(f".param freq={freq:g} rload={resistance:g} xload={reactance:g}", text)
 
 
-def configuration(deck, freq):
-    cells = ", ".join(f'"{cell}"' for cell in CELLS)
+def configuration(deck):
+    """The project's library with the one loop bench on the given deck."""
+    library = tomllib.loads(CONFIG.read_text())["library"]
+    cells = ", ".join(f'"{cell}"' for cell in library["cells"])
     return (
         'include = "signoff/wigmat.limits.toml"\n\n'
         "[library]\n"
         f"cells     = [{cells}]\n"
-        'schematic = "build/netlist/{cell}.spice"\n\n'
+        f'schematic = "{library["schematic"]}"\n\n'
         "[[bench]]\n"
         'name    = "loop"\n'
         f'deck    = "{deck}"\n'
@@ -64,8 +68,8 @@ def main(argv=None):
         deck = folder / "loop.sp"
         deck.write_text(deck_for(DECK.read_text(), args.resistance, args.reactance, args.freq))
         config = folder / "loop.toml"
-        config.write_text(configuration(deck, args.freq))
-    except (LoadError, OSError) as error:
+        config.write_text(configuration(deck))
+    except (LoadError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"make loop: {error}", file=sys.stderr)
         return 2
 
@@ -81,7 +85,7 @@ def main(argv=None):
         print("make loop: the simulation failed", file=sys.stderr)
         return 1
     try:
-        lines = loop_figures(read_table(table_path), args.freq, 1.8)
+        lines = loop_figures(read_table(table_path), args.freq, TT_SUPPLY)
     except WaveError as error:
         print(f"make loop: {error}", file=sys.stderr)
         return 1
