@@ -34,6 +34,7 @@ let delays[8] = 12n
 let errors = vector(9)
 let bounce = 0
 let undecided = 0
+let search_stop = 112e-9
 
 let case = 0
 while case < 9
@@ -45,36 +46,11 @@ while case < 9
     alterparam ripple = 0.1
   end
 
-  * search on delta over +-16 deg: 7 decisions, 0.25 deg resolution
-  let delta_now = 0
-  let step = 8
-  let index = 0
-  while index < 7
-    alterparam delta = $&delta_now
-    reset
-    tran 20p 112n 0 20p
-    meas tran dec_level find v(DEC) at=111.9n
-    meas tran supply_level find v(VDDA) at=111.9n
-    let share = dec_level / supply_level
-    if share > 0.2 and share < 0.8
-      echo "DEC undecided in case" $&case "at delta" $&delta_now
-      let undecided = 1
-    end
-    if share > 0.5
-      let delta_now = delta_now - step
-    else
-      let delta_now = delta_now + step
-    end
-    let step = step / 2
-    let index = index + 1
-    if case > 0
-      meas tran vss_high max v(VSS) from=10n to=112n
-      meas tran vss_low min v(VSS) from=10n to=112n
-      if vss_high - vss_low > bounce
-        let bounce = vss_high - vss_low
-      end
-    end
+  let track_bounce = 0
+  if case > 0
+    let track_bounce = 1
   end
+.include $ROOT/benches/include/search.sp
   let errors[case] = delta_now
   echo "case" $&case "error_deg" $&delta_now
   let case = case + 1

@@ -23,29 +23,12 @@ save v(DEC) v(VDDA)
 * ============================================================================
 * Search on delta over +-16 deg: 7 decisions, 0.25 deg resolution
 * ============================================================================
-let delta_now = 0
+let search_stop = 62e-9
 let undecided = 0
-let step = 8
-let index = 0
-while index < 7
-  alterparam delta = $&delta_now
-  reset
-  tran 20p 62n 0 20p
-  meas tran dec_level find v(DEC) at=61.9n
-  meas tran supply_level find v(VDDA) at=61.9n
-  let share = dec_level / supply_level
-  if share > 0.2 and share < 0.8
-    echo "DEC undecided at delta" $&delta_now
-    let undecided = 1
-  end
-  if share > 0.5
-    let delta_now = delta_now - step
-  else
-    let delta_now = delta_now + step
-  end
-  let step = step / 2
-  let index = index + 1
-end
+let bounce = 0
+let track_bounce = 0
+.include $ROOT/benches/include/search.sp
+
 * an undecided latch voids the search
 let error_deg = delta_now + 100 * undecided
 print error_deg
