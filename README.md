@@ -87,8 +87,8 @@ ripple edge at the same place against EN. The whole sign-off run took 14.5
 minutes of wall time and 111 CPU minutes on eight cores.
 
 The last CI run (`.ci/run` on a clean clone with an empty HOME, eight cores,
-2026-12-22) took 937 s of wall time. It ended SIGNOFF OPEN with the same
-figures as the table above and 37 passing Python tests.
+2026-12-22) took 918 s of wall time. It ended SIGNOFF OPEN with the same
+figures as the table above and 38 passing Python tests.
 
 ## 3 Commands
 
