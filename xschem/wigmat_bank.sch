@@ -12,10 +12,6 @@ C {iopin.sym} -600 -640 0 0 {name=p5 lab=B2}
 C {iopin.sym} -600 -600 0 0 {name=p6 lab=B3}
 C {iopin.sym} -600 -560 0 0 {name=p7 lab=VDDD}
 C {iopin.sym} -600 -520 0 0 {name=p8 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -400 -800 0 0 {name=CF model=cap_mim_m3_1 W=13.6 L=13.6 MF=1 spiceprefix=X}
-C {lab_pin.sym} -400 -830 0 1 {name=l1 lab=BANK_A}
-C {lab_pin.sym} -400 -770 0 1 {name=l2 lab=BANK_B}
-T {fixed part of code 0} -375 -785 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -400 -500 0 0 {name=RT W=0.35 L=327.62 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -400 -530 0 1 {name=l3 lab=VDDD}
 C {lab_pin.sym} -400 -470 0 1 {name=l4 lab=VSD}
@@ -863,3 +859,67 @@ C {lab_pin.sym} 6420 890 0 1 {name=l297 lab=VSS}
 C {lab_pin.sym} 6380 860 0 0 {name=l298 lab=GN3}
 C {lab_pin.sym} 6420 860 0 1 {name=l299 lab=VSS}
 T {drives gate resistors} 6445 875 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -600 0 0 {name=CBA0 model=cap_mim_m3_1 W=7.07 L=7.07 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 -630 0 1 {name=l400 lab=PA0}
+C {lab_pin.sym} 0 -570 0 1 {name=l401 lab=NA0}
+T {p-well follows its channel, 1 fF per um of switch} 25 -585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -600 0 0 {name=CBM0 model=cap_mim_m3_1 W=7.07 L=7.07 MF=1 spiceprefix=X}
+C {lab_pin.sym} 200 -630 0 1 {name=l402 lab=PA0}
+C {lab_pin.sym} 200 -570 0 1 {name=l403 lab=NM0}
+T {as CBA0} 225 -585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -600 0 0 {name=CBN0 model=cap_mim_m3_1 W=7.07 L=7.07 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 -630 0 1 {name=l404 lab=PB0}
+C {lab_pin.sym} 400 -570 0 1 {name=l405 lab=NM0}
+T {as CBA0} 425 -585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -600 0 0 {name=CBB0 model=cap_mim_m3_1 W=7.07 L=7.07 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 -630 0 1 {name=l406 lab=PB0}
+C {lab_pin.sym} 600 -570 0 1 {name=l407 lab=NB0}
+T {as CBA0} 625 -585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -600 0 0 {name=CBA1 model=cap_mim_m3_1 W=10.00 L=10.00 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2000 -630 0 1 {name=l408 lab=PA1}
+C {lab_pin.sym} 2000 -570 0 1 {name=l409 lab=NA1}
+T {p-well follows its channel, 1 fF per um of switch} 2025 -585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 -600 0 0 {name=CBM1 model=cap_mim_m3_1 W=10.00 L=10.00 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2200 -630 0 1 {name=l410 lab=PA1}
+C {lab_pin.sym} 2200 -570 0 1 {name=l411 lab=NM1}
+T {as CBA1} 2225 -585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -600 0 0 {name=CBN1 model=cap_mim_m3_1 W=10.00 L=10.00 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2400 -630 0 1 {name=l412 lab=PB1}
+C {lab_pin.sym} 2400 -570 0 1 {name=l413 lab=NM1}
+T {as CBA1} 2425 -585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 -600 0 0 {name=CBB1 model=cap_mim_m3_1 W=10.00 L=10.00 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2600 -630 0 1 {name=l414 lab=PB1}
+C {lab_pin.sym} 2600 -570 0 1 {name=l415 lab=NB1}
+T {as CBA1} 2625 -585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 -600 0 0 {name=CBA2 model=cap_mim_m3_1 W=14.14 L=14.14 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4000 -630 0 1 {name=l416 lab=PA2}
+C {lab_pin.sym} 4000 -570 0 1 {name=l417 lab=NA2}
+T {p-well follows its channel, 1 fF per um of switch} 4025 -585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 -600 0 0 {name=CBM2 model=cap_mim_m3_1 W=14.14 L=14.14 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4200 -630 0 1 {name=l418 lab=PA2}
+C {lab_pin.sym} 4200 -570 0 1 {name=l419 lab=NM2}
+T {as CBA2} 4225 -585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4400 -600 0 0 {name=CBN2 model=cap_mim_m3_1 W=14.14 L=14.14 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4400 -630 0 1 {name=l420 lab=PB2}
+C {lab_pin.sym} 4400 -570 0 1 {name=l421 lab=NM2}
+T {as CBA2} 4425 -585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4600 -600 0 0 {name=CBB2 model=cap_mim_m3_1 W=14.14 L=14.14 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4600 -630 0 1 {name=l422 lab=PB2}
+C {lab_pin.sym} 4600 -570 0 1 {name=l423 lab=NB2}
+T {as CBA2} 4625 -585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6000 -600 0 0 {name=CBA3 model=cap_mim_m3_1 W=20.00 L=20.00 MF=1 spiceprefix=X}
+C {lab_pin.sym} 6000 -630 0 1 {name=l424 lab=PA3}
+C {lab_pin.sym} 6000 -570 0 1 {name=l425 lab=NA3}
+T {p-well follows its channel, 1 fF per um of switch} 6025 -585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6200 -600 0 0 {name=CBM3 model=cap_mim_m3_1 W=20.00 L=20.00 MF=1 spiceprefix=X}
+C {lab_pin.sym} 6200 -630 0 1 {name=l426 lab=PA3}
+C {lab_pin.sym} 6200 -570 0 1 {name=l427 lab=NM3}
+T {as CBA3} 6225 -585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6400 -600 0 0 {name=CBN3 model=cap_mim_m3_1 W=20.00 L=20.00 MF=1 spiceprefix=X}
+C {lab_pin.sym} 6400 -630 0 1 {name=l428 lab=PB3}
+C {lab_pin.sym} 6400 -570 0 1 {name=l429 lab=NM3}
+T {as CBA3} 6425 -585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6600 -600 0 0 {name=CBB3 model=cap_mim_m3_1 W=20.00 L=20.00 MF=1 spiceprefix=X}
+C {lab_pin.sym} 6600 -630 0 1 {name=l430 lab=PB3}
+C {lab_pin.sym} 6600 -570 0 1 {name=l431 lab=NB3}
+T {as CBA3} 6625 -585 0 0 0.2 0.2 {}
