@@ -28,5 +28,6 @@ ren en_open EN 50
 vrst rst_open 0 pwl(0 {vddd} 20n {vddd} 20.2n 0 1u 0 1.0002u {vddd})
 rrst rst_open RST_N 50
 
+.include $ROOT/benches/include/network.sp
 .include $ROOT/benches/include/loop_body.sp
 .end

@@ -120,14 +120,19 @@ def test_codes_between_rails_fail():
         loopfig.codes_at(table, edges - 1e-9, HIGH)
 
 
-def test_post_loop_reports_figures(tmp_path, capsys):
-    codes = [0, 0, 1, 2, 3, 4, 5, 6, 5, 6, 5, 6, 5, 6, 5, 6]
-    table = synthetic_loop(codes, 0.25, len(codes))
+def write_loop_table(tmp_path, codes, gamma):
+    table = synthetic_loop(codes, gamma, len(codes))
     path = tmp_path / "loop.dat"
     names = list(table)
     rows = np.column_stack([table[name] for name in names])
     np.savetxt(path, rows, header=" ".join(names), comments="")
-    assert main(["loop", "--table", str(path), "--vddd", "1.8"]) == 0
+    return path
+
+
+def test_post_loop_reports_figures(tmp_path, capsys):
+    codes = [0, 0, 1, 2, 3, 4, 5, 6, 5, 6, 5, 6, 5, 6, 5, 6]
+    path = write_loop_table(tmp_path, codes, 0.25)
+    assert main(["loop", "--table", str(path), "--vddd", "1.8", "--freq", "900e6"]) == 0
     out = capsys.readouterr().out
     assert "settle_periods = 7" in out
     assert "dither_low = 5" in out and "dither_high = 6" in out
@@ -135,15 +140,39 @@ def test_post_loop_reports_figures(tmp_path, capsys):
     assert figure == pytest.approx(0.25, rel=0.01)
 
 
+def test_post_takes_carrier_from_the_row(tmp_path, capsys, monkeypatch):
+    codes = [0, 0, 1, 2, 3, 4, 5, 6, 5, 6, 5, 6, 5, 6, 5, 6]
+    path = write_loop_table(tmp_path, codes, 0.25)
+    monkeypatch.setenv("SIGNOFF_FREQ", "900000000.0")
+    assert main(["loop", "--table", str(path), "--vddd", "1.8"]) == 0
+    figure = float(capsys.readouterr().out.split("dither_gamma = ")[1].split()[0])
+    assert figure == pytest.approx(0.25, rel=0.01)
+
+
+def test_post_at_half_the_carrier_misses_the_wave(tmp_path, capsys):
+    codes = [0, 0, 1, 2, 3, 4, 5, 6, 5, 6, 5, 6, 5, 6, 5, 6]
+    path = write_loop_table(tmp_path, codes, 0.25)
+    assert main(["loop", "--table", str(path), "--vddd", "1.8", "--freq", "450e6"]) == 0
+    figure = float(capsys.readouterr().out.split("dither_gamma = ")[1].split()[0])
+    assert abs(figure - 0.25) > 0.1
+
+
+def test_post_without_carrier_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_FREQ", raising=False)
+    codes = [0, 0, 1, 2, 3, 4, 5, 6, 5, 6, 5, 6, 5, 6, 5, 6]
+    path = write_loop_table(tmp_path, codes, 0.25)
+    assert main(["loop", "--table", str(path), "--vddd", "1.8"]) == 1
+
+
 def test_post_missing_table_fails(tmp_path):
-    assert main(["loop", "--table", str(tmp_path / "none.dat"), "--vddd", "1.8"]) == 1
+    assert main(["loop", "--table", str(tmp_path / "none.dat"), "--vddd", "1.8", "--freq", "900e6"]) == 1
 
 
 def test_post_without_supply_level_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDDD", raising=False)
     path = tmp_path / "loop.dat"
     path.write_text(" time v(en)\n 0 0\n 1 1\n")
-    assert main(["loop", "--table", str(path)]) == 1
+    assert main(["loop", "--table", str(path), "--freq", "900e6"]) == 1
 
 
 def test_edge_at_the_end_of_the_record_is_dropped():

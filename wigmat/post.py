@@ -42,7 +42,7 @@ def tester_figures(table, high):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m wigmat.post")
     parser.add_argument("bench", choices=["loop", "tester"])
-    parser.add_argument("--freq", type=float, default=900e6)
+    parser.add_argument("--freq", type=float, help="carrier in Hz; default: $SIGNOFF_FREQ")
     parser.add_argument("--table", help="default: BENCH.dat; a relative path is in $SIGNOFF_DIR")
     parser.add_argument("--vddd", type=float, help="default: $SIGNOFF_VDDD")
     parser.add_argument("--after", type=float, default=0.0, help="count decisions after this time (s)")
@@ -54,9 +54,14 @@ def main(argv=None):
         if args.vddd is None and "SIGNOFF_VDDD" not in os.environ:
             raise WaveError("no digital supply level: give --vddd or set SIGNOFF_VDDD")
         high = args.vddd if args.vddd is not None else float(os.environ["SIGNOFF_VDDD"])
+        freq = args.freq
+        if args.bench == "loop" and freq is None:
+            if "SIGNOFF_FREQ" not in os.environ:
+                raise WaveError("no carrier frequency: give --freq or set SIGNOFF_FREQ")
+            freq = float(os.environ["SIGNOFF_FREQ"])
         table = read_table(path)
         if args.bench == "loop":
-            lines = loop_figures(table, args.freq, high, args.after)
+            lines = loop_figures(table, freq, high, args.after)
         else:
             lines = tester_figures(table, high)
     except WaveError as error:

@@ -1,12 +1,11 @@
 * ============================================================================
-* loop_body.sp: network, macro and records of the loop benches
+* loop_body.sp: macro and records of the loop benches
 * ============================================================================
 
-* Needs the parameters freq, rload and xload, the supplies and EN and RST_N
-* sources, and the control parameters stop_time and window_start (start of
-* the supply-current window, eight periods before the end).
+* Needs the network, the supplies, the EN and RST_N sources and the control
+* parameters stop_time and window_start (start of the supply-current
+* window, eight periods before the end).
 
-.include $ROOT/benches/include/network.sp
 .include $ROOT/benches/include/wigmat_ctrl.sp
 .include $ROOT/build/netlist/wigmat_core.spice
 .include $ROOT/build/netlist/wigmat_top.spice

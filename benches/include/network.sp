@@ -12,7 +12,8 @@
 * Source: 0 dBm available into 50 ohm
 * ============================================================================
 * the carrier ramps up over 10 ns, as a transmitter turning on
-bpa pa_open 0 v = 0.6325 * sin(6.283185307 * freq * time) * min(1, time / 10n)
+vcarrier carrier 0 sin(0 0.6325 {freq})
+bpa pa_open 0 v = v(carrier) * min(1, time / 10n)
 rpa pa_open pa 50
 
 * ============================================================================
