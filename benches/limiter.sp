@@ -1,149 +1,118 @@
-limiter bench
+WIGMAT limiter bench
 * ============================================================================
-* limiter.sp: gain, swing, delay spread and current of the limiter
+* limiter.sp: both limiters on the bias cell, fed by the split
 * ============================================================================
 
-.param amp  = 0.01
-.param fsig = 900e6
-.param vcm  = 1.1
+* Each run drives the core's pin pairs as the coupler does at a resistive
+* load of reflection coefficient gamma_now, so the limiters see exactly the
+* amplitudes that the split delivers at this corner and frequency.
+.param gamma_now = 0.2
+.param fsig      = 900e6
 
-* ----------------------------------------------------------------------------
-* Supplies and bias
-* ----------------------------------------------------------------------------
-vdd    vdd_pad  0        {vdd}
-lvdd   vdd_pad  vdd_bond 1n
-rvdd   vdd_bond vdda     0.5
-lvss   vssa     vss_bond 1n
-rvss   vss_bond 0        0.5
 
-ibias  vdda     ibias    25u
-vvcm   vcm_src  vssa     {vcm}
-rvcm   vcm_src  vcm      5k
+.include $ROOT/benches/include/supplies.sp
+.include $ROOT/build/netlist/wigmat_core.spice
 
-* ----------------------------------------------------------------------------
-* Split output and sample return
-* ----------------------------------------------------------------------------
-vsig   src      0        dc 0 ac 1 sin(0 {amp} {fsig})
-rsrc   src      src_r    50
-rser   src_r    in       1.5k
-cshunt in       rtn      354f
-lrtn   rtn      rtn_bond 1n
-rrtn   rtn_bond 0        0.5
+* ============================================================================
+* Coupler samples, 100 mV peak incident across 50 ohm, each on its return
+* ============================================================================
+* The carrier ramps up over 2 ns, so the coupling capacitors keep their bias.
+vinc inc_open 0 sin(0 0.2 {fsig} 0 0 0)
+binc inc_ramp 0 v = v(inc_open) * min(1, time / 2n)
+vinc_ac inc_ramp inc_drive dc 0 ac 1
+rinc inc_drive INC 50
+vref ref_open 0 dc 0 sin(0 {0.2 * gamma_now} {fsig} 0 0 90)
+bref ref_ramp 0 v = v(ref_open) * min(1, time / 2n)
+rref ref_ramp REF 50
+linc_rtn INC_RTN inc_rtn_w 1n
+rinc_rtn inc_rtn_w 0 0.5
+lref_rtn REF_RTN ref_rtn_w 1n
+rref_rtn ref_rtn_w 0 0.5
 
-* Zero-volt sources measure the input current of IN and INB.
-vsin   in       in_pin   0
-vsinb  rtn      inb_pin  0
+* The latch is held idle, so the limiters and the Gilbert cell load it as in
+* operation but no decision kicks the filter.
+ven EN 0 0
+xcore INC INC_RTN REF REF_RTN EN DEC READY VDDA VSS wigmat_core
+xload DEC VSS VSS VDDA VDDA dec_buf sky130_fd_sc_hd__buf_2
 
-* ----------------------------------------------------------------------------
-* Limiter and Gilbert-cell input loads
-* ----------------------------------------------------------------------------
-x1     in_pin inb_pin out outb vcm ibias vdda vssa wigmat_limiter
-cout   out      vssa     60f
-coutb  outb     vssa     60f
-
-bvid   vid      0        v = v(in) - v(rtn)
-bvod   vod      0        v = v(out) - v(outb)
+bvin_i vin_i 0 v = v(xcore.sinc) - v(INC_RTN)
+bvout_i vout_i 0 v = v(xcore.ainc) - v(xcore.ainc_b)
+bvin_r vin_r 0 v = v(xcore.sref) - v(REF_RTN)
+bvout_r vout_r 0 v = v(xcore.aref) - v(xcore.aref_b)
 
 .control
-save v(vid) v(vod) v(in) i(vsin) i(vdd)
+save vin_i vout_i vin_r vout_r
 
-* ----------------------------------------------------------------------------
-* Small-signal gain, input capacitance and source level per amplitude
-* ----------------------------------------------------------------------------
-ac lin 3 850e6 950e6
-let hod = mag(v(vod) / v(vid))
-let gain_db = db(hod[2])
+* ============================================================================
+* Small-signal gain of the incident limiter at 950 MHz
+* ============================================================================
+ac lin 1 950e6 950e6
+let gain_db = db(mag(v(vout_i) / v(vin_i)))
 print gain_db
-let yin = i(vsin) / v(in)
-let cin_ff = imag(yin[1]) / (2 * pi * 900e6) * 1e15
-print cin_ff
-let hid = mag(v(vid))
-let h850 = hid[0]
-let h900 = hid[1]
-let h950 = hid[2]
-set hv850 = "$&h850"
-set hv900 = "$&h900"
-set hv950 = "$&h950"
 
-* ----------------------------------------------------------------------------
-* Swing and current at 18 mV, 900 MHz
-* ----------------------------------------------------------------------------
-* The run starts from the operating point, so the coupling capacitors hold
-* their bias and 8 ns covers the settling.
-let level = 0.018 / $hv900
-set levelv = "$&level"
-alterparam amp = $levelv
-alterparam fsig = 900e6
-reset
-tran 1p 14n 0 2p
-meas tran vmax max v(vod) from=8n to=14n
-meas tran vmin min v(vod) from=8n to=14n
-let swing_v = (vmax - vmin) / 2
-print swing_v
-meas tran iavg avg i(vdd) from=8n to=14n
-let supply_ma = -iavg * 1000
-print supply_ma
-
-* ----------------------------------------------------------------------------
-* Zero-crossing delay against amplitude at each band edge
-* ----------------------------------------------------------------------------
-* Rising and falling crossings are averaged so that a residual offset from
-* the coupling networks cancels.
-set worst = 0
+* ============================================================================
+* Delay against amplitude, both limiters, both band edges
+* ============================================================================
+* Rising and falling crossings over four cycles are averaged, so an offset
+* cancels. The spread at one frequency is the largest difference between
+* any two delays, incident or reflected, over |G| 0.2 to 0.6.
+set delay_spread_deg = 0
+set swing_v = 10
+set amp_min_mv = 1000
+set amp_max_mv = 0
 foreach freq 850e6 950e6
-  if $freq < 900e6
-    set hin = $hv850
-  else
-    set hin = $hv950
-  end
-  set first = 1
-  set dmax = 0
-  set dmin = 0
-  set ref = 0
-  foreach ain 0.018 0.024 0.033 0.042 0.058
-    let level = $ain / $hin
-    set levelv = "$&level"
-    alterparam amp = $levelv
+  set dmax = -1000
+  set dmin = 1000
+  foreach g 0.2 0.4 0.6
     alterparam fsig = $freq
+    alterparam gamma_now = $g
     reset
-    tran 1p 14n 0 2p
-    let total = 0
-    foreach cycle 1 2 3 4
-      meas tran tir when v(vid)=0 rise=$cycle td=8n
-      set tirv = "$&tir"
-      meas tran tor when v(vod)=0 rise=1 td=$tirv
-      meas tran tif when v(vid)=0 fall=$cycle td=8n
-      set tifv = "$&tif"
-      meas tran tof when v(vod)=0 fall=1 td=$tifv
-      let total = total + (tor - tir) + (tof - tif)
-    end
-    let deg = 360 * $freq * total / 8
-    if $first = 1
-      set ref = "$&deg"
-      set first = 0
-    end
-    let diff = deg - $ref
-    if diff > 180
-      let diff = diff - 360
-    end
-    if diff < -180
-      let diff = diff + 360
-    end
-    echo "delay_deg $freq $ain $&deg"
-    if diff > $dmax
-      set dmax = "$&diff"
-    end
-    if diff < $dmin
-      set dmin = "$&diff"
+    tran 2p 16n 0 2p
+    foreach side i r
+      let total = 0
+      foreach cycle 1 2 3 4
+        meas tran tir when v(vin_{$side})=0 rise=$cycle td=10n
+        set tirv = "$&tir"
+        meas tran tor when v(vout_{$side})=0 rise=1 td=$tirv
+        meas tran tif when v(vin_{$side})=0 fall=$cycle td=10n
+        set tifv = "$&tif"
+        meas tran tof when v(vout_{$side})=0 fall=1 td=$tifv
+        let total = total + (tor - tir) + (tof - tif)
+      end
+      let deg = 360 * $freq * total / 8
+      meas tran ain_hi max v(vin_{$side}) from=10n to=16n
+      meas tran ain_lo min v(vin_{$side}) from=10n to=16n
+      meas tran aout_hi max v(vout_{$side}) from=10n to=16n
+      meas tran aout_lo min v(vout_{$side}) from=10n to=16n
+      let ain_mv = (ain_hi - ain_lo) / 2 * 1e3
+      let aout = (aout_hi - aout_lo) / 2
+      echo "limiter $side $freq gamma $g input_mv $&ain_mv swing_v $&aout delay_deg $&deg"
+      if deg > $dmax
+        set dmax = "$&deg"
+      end
+      if deg < $dmin
+        set dmin = "$&deg"
+      end
+      if aout < $swing_v
+        set swing_v = "$&aout"
+      end
+      if ain_mv < $amp_min_mv
+        set amp_min_mv = "$&ain_mv"
+      end
+      if ain_mv > $amp_max_mv
+        set amp_max_mv = "$&ain_mv"
+      end
     end
   end
   let spread = $dmax - $dmin
   echo "spread $freq $&spread"
-  if spread > $worst
-    set worst = "$&spread"
+  if spread > $delay_spread_deg
+    set delay_spread_deg = "$&spread"
   end
 end
-let delay_spread_deg = $worst
-print delay_spread_deg
+echo "swing_v = $swing_v"
+echo "delay_spread_deg = $delay_spread_deg"
+echo "amp_min_mv = $amp_min_mv"
+echo "amp_max_mv = $amp_max_mv"
 .endc
 .end
