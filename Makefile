@@ -6,6 +6,8 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC  = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XHOME     = $(CURDIR)/build/xschem-home
 PYTHON   ?= python3
+MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC     = magic -dnull -noconsole -rcfile $(MAGICRC)
 
 LEAVES    = wigmat_split wigmat_limiter wigmat_gilbert wigmat_latch wigmat_bias wigmat_bank
 LEVELS    = wigmat_core wigmat_top
@@ -15,9 +17,11 @@ LOAD_R   ?= 63
 LOAD_X   ?= 83
 FREQ     ?= 900e6
 
-.PHONY: all netlists logic loop test signoff clean
+DRAWN     = wigmat_split wigmat_limiter wigmat_gilbert wigmat_latch wigmat_bias
 
-all: netlists logic
+.PHONY: all netlists logic layout block loop crossings test signoff clean
+
+all: netlists logic layout
 
 netlists: $(NETLISTS)
 
@@ -30,6 +34,40 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	  -o build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1
 	@grep -q "^\.subckt $* " $@ || { cat build/netlist/$*.log; echo "no subcircuit in $@"; rm -f $@; exit 1; }
 
+# the drawn core's schematic for LVS: its blocks, then the core itself
+build/netlist/wigmat_core_lvs.spice: $(patsubst %,build/netlist/%.spice,$(DRAWN) wigmat_core)
+	cat $^ > $@
+
+# ============================================================================
+# Layout: Magic by script, into build/ only
+# ============================================================================
+# Generated device cells are kept in memory and written only into the GDS,
+# because a stale .mag of a generated cell in the run folder is read back
+# in place of a new one.
+layout: build/layout/wigmat_core.gds build/netlist/wigmat_core_lvs.spice build/extracted/wigmat_core_merged.spice
+
+build/layout/wigmat_core.gds: $(wildcard layout/*.tcl)
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/wigmat_core.tcl > magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "no GDS written"; exit 1; }
+
+# The sign-off's own extraction and match, with the parallel units of each
+# device merged for simulation: the core is drawn from one-finger units, and
+# ngspice spends seven times the CPU on them unmerged.
+build/extracted/wigmat_core_merged.spice: build/layout/wigmat_core.gds build/netlist/wigmat_core_lvs.spice tools/merge_parallel.py
+	signoff extract signoff/wigmat_core.toml wigmat_core
+	$(PYTHON) tools/merge_parallel.py build/extracted/wigmat_core.spice $@
+
+# one block alone, while drawing: make block BLOCK=wigmat_latch RUN=build/run-x
+BLOCK ?= wigmat_latch
+RUN   ?= build/run-$(BLOCK)
+block:
+	rm -rf $(RUN)/layout && mkdir -p $(RUN)/layout
+	cd $(RUN)/layout && WIGMAT_BLOCK=$(BLOCK) $(MAGIC) $(CURDIR)/layout/block.tcl > magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	@test -s $(RUN)/layout/$(BLOCK).gds || { tail -20 $(RUN)/layout/magic.log; echo "no GDS written"; exit 1; }
+
 logic: build/ctrl.vvp
 
 build/ctrl.vvp: rtl/wigmat_ctrl.sv
@@ -39,8 +77,16 @@ build/ctrl.vvp: rtl/wigmat_ctrl.sv
 loop: all
 	$(PYTHON) -m wigmat.loop --resistance $(LOAD_R) --reactance $(LOAD_X) --freq $(FREQ)
 
+# Block benches at the crossings of the ranges, outside CI. signoff ends in
+# FAIL when a row misses there, which is recorded in the table, not an error.
+crossings: all
+	-signoff run crossings/wigmat_crossings.toml
+	$(PYTHON) -m wigmat.crossings crossings/wigmat_crossings.toml \
+	  build/signoff/wigmat_crossings/spec/values.csv --out build/crossings.md
+
 test: all
 	signoff run signoff/wigmat.toml
+	signoff run signoff/wigmat_core.toml
 	$(PYTHON) -m pytest -q tests
 
 clean:

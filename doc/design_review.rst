@@ -9,7 +9,8 @@ The plan was reviewed before any design work by reviewers who had only the
 requirements and the plan. Each finding below is a concrete failing case worked
 by hand, the fix that the plan took, and the bench or row of
 ``signoff/wigmat.toml`` that covers it. A second review of the plan added the
-cases R1 to R4. Rows that are not met yet stand in ``signoff/pending``.
+cases R1 to R4, and a review of the first whole circuit added R5 to R9. Rows
+that are not met yet stand in ``signoff/pending``.
 
 2 Findings
 ==========
@@ -155,3 +156,54 @@ The findings are listed in the following table.
      - Bank resized: 0.585 pF plus 137 fF a code, so code 15 cancels
        63-j83 ohm at 900 MHz and 63+j83 ohm falls between codes 1 and 2.
      - ``loop_capacitive_gamma``
+   * - R5
+     - 63+j83 ohm at 950 MHz on ss_cold and ss_hot: the best code was 0
+       (\|G\| 0.11, against 0.29 at code 1), so a slightly more inductive
+       load found no code and the settling row passed without a walk. The
+       loop was judged at 900 MHz only.
+     - moderate
+     - The fixed bank capacitor was removed (the p-well bootstrap capacitors
+       of R7 take its place in the off state), so the load now settles at
+       codes 1 and 2 at 950 MHz on ss_cold. The loop runs at 850 and 950
+       MHz at every corner.
+     - ``loop_band_settle``, ``loop_band_gamma`` (850 and 950 MHz, every
+       corner), ``loop_capacitive_gamma``
+   * - R6
+     - The limiter bench ran on an ideal 25 uA bias over 18 to 58 mV: the
+       bias cell gives 3.55 deg of delay spread at ss_cold, and at ff_hot,
+       950 MHz, \|G\| 0.2 the reflected limiter gets 16.2 mV and gives only
+       0.60 V of fundamental.
+     - serious
+     - The limiter bench now drives the core's pin pairs as the coupler
+       does at \|G\| 0.2, 0.4 and 0.6, so both limiters run on the bias cell
+       and see exactly the amplitudes that the split delivers (16 to 60 mV
+       over the corners and the band).
+     - ``limiter_gain``, ``limiter_swing``, ``limiter_delay``
+   * - R7
+     - Junctions forward by 0.075 to 0.147 V in the loop bench at every
+       corner: the bank's p-wells follow the gates at turn-on and only a
+       third of the swing in the off state.
+     - serious
+     - Each p-well has MIM capacitors of 1 fF per um of switch width to its
+       device's source and drain, so it sits at their mean at RF and shares
+       a gate step with them.
+     - ``bank_junction``, ``bank_low_r_junction``, ``bank_low_r_oxide``; the
+       loop, tester and band benches print their largest junction voltage
+   * - R8
+     - Extracted wiring: each fF of difference between the loads of the two
+       limiter outputs delays one path by about 0.4 deg at 900 MHz.
+     - serious
+     - The core is drawn with the incident and reflected paths as mirror
+       images; its extraction is what the zero-crossing, ripple and loop
+       rows simulate.
+     - ``zc_corners``, ``zc_mismatch``, ``ripple_shift`` and the loop rows
+       on the extracted core; lvs and pex of ``signoff/wigmat_core.toml``
+   * - R9
+     - Active current 4.79 mA at ff_hot against 3.48 mA at tt, because the
+       bias scales the limiter tails with the resistors.
+     - moderate
+     - The specification sets the active current at typical only; the
+       current at every corner is printed by the loop bench and recorded in
+       the README's results.
+     - ``active_current``; the loop bench's supply_ma at every corner
+

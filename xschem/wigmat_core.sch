@@ -73,40 +73,66 @@ C {lab_pin.sym} 200 160 0 1 {name=l46 lab=READY}
 C {lab_pin.sym} 0 40 0 0 {name=l47 lab=VDDA}
 C {lab_pin.sym} 0 60 0 0 {name=l48 lab=VSS}
 T {VDDA decoupling} 500 0 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 150 0 0 {name=CDEC model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
-C {lab_pin.sym} 500 120 0 1 {name=l49 lab=VDDA}
-C {lab_pin.sym} 500 180 0 1 {name=l50 lab=dec_mid}
-T {10 pF} 525 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 650 150 0 0 {name=RD1 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 270 0 0 {name=CDEC1 model=cap_mim_m3_1 W=23.33 L=23.33 MF=1 spiceprefix=X}
+C {lab_pin.sym} 500 240 0 1 {name=l75 lab=VDDA}
+C {lab_pin.sym} 500 300 0 1 {name=l76 lab=dec_mid}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 270 0 0 {name=CDEC2 model=cap_mim_m3_1 W=23.33 L=23.33 MF=1 spiceprefix=X}
+C {lab_pin.sym} 560 240 0 1 {name=l77 lab=VDDA}
+C {lab_pin.sym} 560 300 0 1 {name=l78 lab=dec_mid}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 270 0 0 {name=CDEC3 model=cap_mim_m3_1 W=23.33 L=23.33 MF=1 spiceprefix=X}
+C {lab_pin.sym} 620 240 0 1 {name=l79 lab=VDDA}
+C {lab_pin.sym} 620 300 0 1 {name=l80 lab=dec_mid}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 680 270 0 0 {name=CDEC4 model=cap_mim_m3_1 W=23.33 L=23.33 MF=1 spiceprefix=X}
+C {lab_pin.sym} 680 240 0 1 {name=l81 lab=VDDA}
+C {lab_pin.sym} 680 300 0 1 {name=l82 lab=dec_mid}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 740 270 0 0 {name=CDEC5 model=cap_mim_m3_1 W=23.33 L=23.33 MF=1 spiceprefix=X}
+C {lab_pin.sym} 740 240 0 1 {name=l83 lab=VDDA}
+C {lab_pin.sym} 740 300 0 1 {name=l84 lab=dec_mid}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 270 0 0 {name=CDEC6 model=cap_mim_m3_1 W=23.33 L=23.33 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 240 0 1 {name=l85 lab=VDDA}
+C {lab_pin.sym} 800 300 0 1 {name=l86 lab=dec_mid}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 860 270 0 0 {name=CDEC7 model=cap_mim_m3_1 W=23.33 L=23.33 MF=1 spiceprefix=X}
+C {lab_pin.sym} 860 240 0 1 {name=l87 lab=VDDA}
+C {lab_pin.sym} 860 300 0 1 {name=l88 lab=dec_mid}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 920 270 0 0 {name=CDEC8 model=cap_mim_m3_1 W=23.33 L=23.33 MF=1 spiceprefix=X}
+C {lab_pin.sym} 920 240 0 1 {name=l89 lab=VDDA}
+C {lab_pin.sym} 920 300 0 1 {name=l90 lab=dec_mid}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 270 0 0 {name=CDEC9 model=cap_mim_m3_1 W=23.33 L=23.33 MF=1 spiceprefix=X}
+C {lab_pin.sym} 980 240 0 1 {name=l91 lab=VDDA}
+C {lab_pin.sym} 980 300 0 1 {name=l92 lab=dec_mid}
+T {10 pF} 500 320 0 0 0.2 0.2 {}
+T {nine units of 23.33 um, since a MIM unit is at most 30 um} 500 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 650 150 0 0 {name=RD1 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 650 120 0 1 {name=l51 lab=dec_mid}
 C {lab_pin.sym} 650 180 0 1 {name=l52 lab=VSS}
 C {lab_pin.sym} 630 150 0 0 {name=l53 lab=VSS}
 T {eight units: 12.6 ohm damps the bond wires} 675 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 710 150 0 0 {name=RD2 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+T {L is 0.51: at exactly 0.5 the kit generator draws a body that fails Magic DRC (P+ poly.1a)} 675 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 710 150 0 0 {name=RD2 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 710 120 0 1 {name=l54 lab=dec_mid}
 C {lab_pin.sym} 710 180 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 690 150 0 0 {name=l56 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 770 150 0 0 {name=RD3 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 770 150 0 0 {name=RD3 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 770 120 0 1 {name=l57 lab=dec_mid}
 C {lab_pin.sym} 770 180 0 1 {name=l58 lab=VSS}
 C {lab_pin.sym} 750 150 0 0 {name=l59 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 830 150 0 0 {name=RD4 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 830 150 0 0 {name=RD4 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 830 120 0 1 {name=l60 lab=dec_mid}
 C {lab_pin.sym} 830 180 0 1 {name=l61 lab=VSS}
 C {lab_pin.sym} 810 150 0 0 {name=l62 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 890 150 0 0 {name=RD5 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 890 150 0 0 {name=RD5 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 890 120 0 1 {name=l63 lab=dec_mid}
 C {lab_pin.sym} 890 180 0 1 {name=l64 lab=VSS}
 C {lab_pin.sym} 870 150 0 0 {name=l65 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 950 150 0 0 {name=RD6 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 950 150 0 0 {name=RD6 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 950 120 0 1 {name=l66 lab=dec_mid}
 C {lab_pin.sym} 950 180 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 930 150 0 0 {name=l68 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1010 150 0 0 {name=RD7 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1010 150 0 0 {name=RD7 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1010 120 0 1 {name=l69 lab=dec_mid}
 C {lab_pin.sym} 1010 180 0 1 {name=l70 lab=VSS}
 C {lab_pin.sym} 990 150 0 0 {name=l71 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1070 150 0 0 {name=RD8 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1070 150 0 0 {name=RD8 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1070 120 0 1 {name=l72 lab=dec_mid}
 C {lab_pin.sym} 1070 180 0 1 {name=l73 lab=VSS}
 C {lab_pin.sym} 1050 150 0 0 {name=l74 lab=VSS}

@@ -419,59 +419,3 @@ C {lab_pin.sym} 2160 770 0 1 {name=l122 lab=VBL}
 C {lab_pin.sym} 2160 830 0 1 {name=l123 lab=GBNL}
 C {lab_pin.sym} 2140 800 0 0 {name=l124 lab=VSS}
 T {see R5} 2205 840 0 0 0.2 0.2 {}
-C {capa.sym} 2160 1000 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2160 970 0 1 {name=l125 lab=GAPQ}
-C {lab_pin.sym} 2160 1030 0 1 {name=l126 lab=VSS}
-T {wire estimate} 2205 1040 0 0 0.2 0.2 {}
-C {capa.sym} 2520 0 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2520 -30 0 1 {name=l127 lab=GAPL}
-C {lab_pin.sym} 2520 30 0 1 {name=l128 lab=VSS}
-T {wire estimate} 2565 40 0 0 0.2 0.2 {}
-C {capa.sym} 2520 200 0 0 {name=Cw3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2520 170 0 1 {name=l129 lab=GANQ}
-C {lab_pin.sym} 2520 230 0 1 {name=l130 lab=VSS}
-T {wire estimate} 2565 240 0 0 0.2 0.2 {}
-C {capa.sym} 2520 400 0 0 {name=Cw4 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2520 370 0 1 {name=l131 lab=GANL}
-C {lab_pin.sym} 2520 430 0 1 {name=l132 lab=VSS}
-T {wire estimate} 2565 440 0 0 0.2 0.2 {}
-C {capa.sym} 2520 600 0 0 {name=Cw5 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2520 570 0 1 {name=l133 lab=GBPQ}
-C {lab_pin.sym} 2520 630 0 1 {name=l134 lab=VSS}
-T {wire estimate} 2565 640 0 0 0.2 0.2 {}
-C {capa.sym} 2520 800 0 0 {name=Cw6 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2520 770 0 1 {name=l135 lab=GBPL}
-C {lab_pin.sym} 2520 830 0 1 {name=l136 lab=VSS}
-T {wire estimate} 2565 840 0 0 0.2 0.2 {}
-C {capa.sym} 2520 1000 0 0 {name=Cw7 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2520 970 0 1 {name=l137 lab=GBNQ}
-C {lab_pin.sym} 2520 1030 0 1 {name=l138 lab=VSS}
-T {wire estimate} 2565 1040 0 0 0.2 0.2 {}
-C {capa.sym} 2880 0 0 0 {name=Cw8 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2880 -30 0 1 {name=l139 lab=GBNL}
-C {lab_pin.sym} 2880 30 0 1 {name=l140 lab=VSS}
-T {wire estimate} 2925 40 0 0 0.2 0.2 {}
-C {capa.sym} 2880 200 0 0 {name=Cw9 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2880 170 0 1 {name=l141 lab=SAP}
-C {lab_pin.sym} 2880 230 0 1 {name=l142 lab=VSS}
-T {wire estimate} 2925 240 0 0 0.2 0.2 {}
-C {capa.sym} 2880 400 0 0 {name=Cw10 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2880 370 0 1 {name=l143 lab=SAN}
-C {lab_pin.sym} 2880 430 0 1 {name=l144 lab=VSS}
-T {wire estimate} 2925 440 0 0 0.2 0.2 {}
-C {capa.sym} 2880 600 0 0 {name=Cw11 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2880 570 0 1 {name=l145 lab=SBP}
-C {lab_pin.sym} 2880 630 0 1 {name=l146 lab=VSS}
-T {wire estimate} 2925 640 0 0 0.2 0.2 {}
-C {capa.sym} 2880 800 0 0 {name=Cw12 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2880 770 0 1 {name=l147 lab=SBN}
-C {lab_pin.sym} 2880 830 0 1 {name=l148 lab=VSS}
-T {wire estimate} 2925 840 0 0 0.2 0.2 {}
-C {capa.sym} 2880 1000 0 0 {name=Cw13 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2880 970 0 1 {name=l149 lab=TAILA}
-C {lab_pin.sym} 2880 1030 0 1 {name=l150 lab=VSS}
-T {wire estimate} 2925 1040 0 0 0.2 0.2 {}
-C {capa.sym} 3240 0 0 0 {name=Cw14 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3240 -30 0 1 {name=l151 lab=TAILB}
-C {lab_pin.sym} 3240 30 0 1 {name=l152 lab=VSS}
-T {wire estimate} 3285 40 0 0 0.2 0.2 {}

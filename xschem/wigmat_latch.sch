@@ -33,7 +33,7 @@ C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
 T {narrow tail holds the input pair at low overdrive} 45 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M2
-W=20
+W=30
 L=0.5
 nf=4
 mult=1
@@ -50,9 +50,9 @@ C {lab_pin.sym} 20 170 0 1 {name=l5 lab=DP}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=INP}
 C {lab_pin.sym} 20 230 0 1 {name=l7 lab=TAIL}
 C {lab_pin.sym} 20 200 0 1 {name=l8 lab=VSS}
-T {10 um2 at L 0.5 for 2 deg at 3 sigma} 45 240 0 0 0.2 0.2 {}
+T {15 um2 at L 0.5: offset 7.1 mV at 3 sigma with M4-M7} 45 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M3
-W=20
+W=30
 L=0.5
 nf=4
 mult=1
@@ -71,7 +71,7 @@ C {lab_pin.sym} 20 430 0 1 {name=l11 lab=TAIL}
 C {lab_pin.sym} 20 400 0 1 {name=l12 lab=VSS}
 T {see M2} 45 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M4
-W=13
+W=19.5
 L=0.15
 nf=4
 mult=1
@@ -88,9 +88,9 @@ C {lab_pin.sym} 20 570 0 1 {name=l13 lab=LP}
 C {lab_pin.sym} -20 600 0 0 {name=l14 lab=LN}
 C {lab_pin.sym} 20 630 0 1 {name=l15 lab=DP}
 C {lab_pin.sym} 20 600 0 1 {name=l16 lab=VSS}
-T {2 um2 at L 0.15, fast and matched} 45 640 0 0 0.2 0.2 {}
+T {2.9 um2 at L 0.15, resolves in 1.2 ns} 45 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M5
-W=13
+W=19.5
 L=0.15
 nf=4
 mult=1
@@ -109,7 +109,7 @@ C {lab_pin.sym} 20 830 0 1 {name=l19 lab=DN}
 C {lab_pin.sym} 20 800 0 1 {name=l20 lab=VSS}
 T {see M4} 45 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=M6
-W=13
+W=19.5
 L=0.15
 nf=4
 mult=1
@@ -126,9 +126,9 @@ C {lab_pin.sym} 20 970 0 1 {name=l21 lab=VDDA}
 C {lab_pin.sym} -20 1000 0 0 {name=l22 lab=LN}
 C {lab_pin.sym} 20 1030 0 1 {name=l23 lab=LP}
 C {lab_pin.sym} 20 1000 0 1 {name=l24 lab=VDDA}
-T {2 um2 at L 0.15, fast and matched} 45 1040 0 0 0.2 0.2 {}
+T {2.9 um2 at L 0.15, as M4} 45 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 0 0 0 {name=M7
-W=13
+W=19.5
 L=0.15
 nf=4
 mult=1
@@ -526,23 +526,3 @@ C {lab_pin.sym} 1420 400 0 0 {name=l106 lab=Q}
 C {lab_pin.sym} 1460 430 0 1 {name=l107 lab=VSS}
 C {lab_pin.sym} 1460 400 0 1 {name=l108 lab=VSS}
 T {see M24} 1485 440 0 0 0.2 0.2 {}
-C {capa.sym} 1440 600 0 0 {name=Cw1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1440 570 0 1 {name=l109 lab=DP}
-C {lab_pin.sym} 1440 630 0 1 {name=l110 lab=VSS}
-T {wire estimate} 1485 640 0 0 0.2 0.2 {}
-C {capa.sym} 1440 800 0 0 {name=Cw2 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1440 770 0 1 {name=l111 lab=DN}
-C {lab_pin.sym} 1440 830 0 1 {name=l112 lab=VSS}
-T {wire estimate} 1485 840 0 0 0.2 0.2 {}
-C {capa.sym} 1440 1000 0 0 {name=Cw3 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1440 970 0 1 {name=l113 lab=LP}
-C {lab_pin.sym} 1440 1030 0 1 {name=l114 lab=VSS}
-T {wire estimate} 1485 1040 0 0 0.2 0.2 {}
-C {capa.sym} 1800 0 0 0 {name=Cw4 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1800 -30 0 1 {name=l115 lab=LN}
-C {lab_pin.sym} 1800 30 0 1 {name=l116 lab=VSS}
-T {wire estimate} 1845 40 0 0 0.2 0.2 {}
-C {capa.sym} 1800 200 0 0 {name=Cw5 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1800 170 0 1 {name=l117 lab=TAIL}
-C {lab_pin.sym} 1800 230 0 1 {name=l118 lab=VSS}
-T {wire estimate} 1845 240 0 0 0.2 0.2 {}

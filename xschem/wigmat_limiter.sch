@@ -23,13 +23,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -300 0 0 0 {name=C2 model=cap_mim_m3_1 W=10.0 
 C {lab_pin.sym} -300 -30 0 1 {name=l3 lab=INB}
 C {lab_pin.sym} -300 30 0 1 {name=l4 lab=G1N}
 T {same network as IN} -275 15 0 0 0.2 0.2 {}
-C {capa.sym} -100 -200 0 0 {name=Cw1 value=5f}
-C {lab_pin.sym} -100 -230 0 1 {name=l5 lab=G1P}
-C {lab_pin.sym} -100 -170 0 1 {name=l6 lab=VSS}
-T {wire and bottom plate estimate} -75 -185 0 0 0.2 0.2 {}
-C {capa.sym} -100 0 0 0 {name=Cw2 value=5f}
-C {lab_pin.sym} -100 -30 0 1 {name=l7 lab=G1N}
-C {lab_pin.sym} -100 30 0 1 {name=l8 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} -300 200 0 0 {name=R1 W=0.35 L=30.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -300 170 0 1 {name=l9 lab=G1P}
 C {lab_pin.sym} -300 230 0 1 {name=l10 lab=VCM}
@@ -52,7 +45,7 @@ C {lab_pin.sym} 480 -400 0 0 {name=l20 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -100 0 0 {name=M1
 W=10
 L=0.15
-nf=5
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -71,7 +64,7 @@ T {lvt pair, 108 uA a side} 245 -85 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -100 0 0 {name=M2
 W=10
 L=0.15
-nf=5
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -126,7 +119,7 @@ C {lab_pin.sym} 770 -100 0 1 {name=l36 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 350 200 0 0 {name=M5
 W=46
 L=0.5
-nf=9
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -142,13 +135,6 @@ C {lab_pin.sym} 330 200 0 0 {name=l38 lab=IBIAS}
 C {lab_pin.sym} 370 230 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 370 200 0 1 {name=l40 lab=VSS}
 T {tail, 9.2 times IBIAS} 395 215 0 0 0.2 0.2 {}
-C {capa.sym} 850 -400 0 0 {name=Cw3 value=4f}
-C {lab_pin.sym} 850 -430 0 1 {name=l41 lab=D1P}
-C {lab_pin.sym} 850 -370 0 1 {name=l42 lab=VSS}
-T {wire estimate} 875 -385 0 0 0.2 0.2 {}
-C {capa.sym} 950 -400 0 0 {name=Cw4 value=4f}
-C {lab_pin.sym} 950 -430 0 1 {name=l43 lab=D1N}
-C {lab_pin.sym} 950 -370 0 1 {name=l44 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 850 100 0 0 {name=C3 model=cap_mim_m3_1 W=10.0 L=10.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 850 70 0 1 {name=l45 lab=D1P}
 C {lab_pin.sym} 850 130 0 1 {name=l46 lab=G2P}
@@ -156,13 +142,6 @@ T {206 fF against about 20 fF of gate} 875 115 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 950 100 0 0 {name=C4 model=cap_mim_m3_1 W=10.0 L=10.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 950 70 0 1 {name=l47 lab=D1N}
 C {lab_pin.sym} 950 130 0 1 {name=l48 lab=G2N}
-C {capa.sym} 1050 100 0 0 {name=Cw5 value=5f}
-C {lab_pin.sym} 1050 70 0 1 {name=l49 lab=G2P}
-C {lab_pin.sym} 1050 130 0 1 {name=l50 lab=VSS}
-T {wire and bottom plate estimate} 1075 115 0 0 0.2 0.2 {}
-C {capa.sym} 1150 100 0 0 {name=Cw6 value=5f}
-C {lab_pin.sym} 1150 70 0 1 {name=l51 lab=G2N}
-C {lab_pin.sym} 1150 130 0 1 {name=l52 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 850 400 0 0 {name=R5 W=0.35 L=14.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 850 370 0 1 {name=l53 lab=G2P}
 C {lab_pin.sym} 850 430 0 1 {name=l54 lab=VCM}
@@ -222,7 +201,7 @@ C {lab_pin.sym} 1520 -100 0 1 {name=l72 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 950 -100 0 0 {name=M8
 W=10.5
 L=0.15
-nf=5
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -241,7 +220,7 @@ T {0.88 of the pair, cancels its Cgd} 995 -85 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1750 -100 0 0 {name=M9
 W=10.5
 L=0.15
-nf=5
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -259,7 +238,7 @@ C {lab_pin.sym} 1770 -100 0 1 {name=l80 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1350 200 0 0 {name=M10
 W=73
 L=0.5
-nf=15
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -275,13 +254,6 @@ C {lab_pin.sym} 1330 200 0 0 {name=l82 lab=IBIAS}
 C {lab_pin.sym} 1370 230 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 1370 200 0 1 {name=l84 lab=VSS}
 T {tail, 14.6 times IBIAS} 1395 215 0 0 0.2 0.2 {}
-C {capa.sym} 1850 -400 0 0 {name=Cw7 value=4f}
-C {lab_pin.sym} 1850 -430 0 1 {name=l85 lab=D2P}
-C {lab_pin.sym} 1850 -370 0 1 {name=l86 lab=VSS}
-T {wire estimate} 1875 -385 0 0 0.2 0.2 {}
-C {capa.sym} 1950 -400 0 0 {name=Cw8 value=4f}
-C {lab_pin.sym} 1950 -430 0 1 {name=l87 lab=D2N}
-C {lab_pin.sym} 1950 -370 0 1 {name=l88 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1850 100 0 0 {name=C5 model=cap_mim_m3_1 W=10.0 L=10.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1850 70 0 1 {name=l89 lab=D2P}
 C {lab_pin.sym} 1850 130 0 1 {name=l90 lab=G3P}
@@ -289,13 +261,6 @@ T {206 fF against about 20 fF of gate} 1875 115 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1950 100 0 0 {name=C6 model=cap_mim_m3_1 W=10.0 L=10.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1950 70 0 1 {name=l91 lab=D2N}
 C {lab_pin.sym} 1950 130 0 1 {name=l92 lab=G3N}
-C {capa.sym} 2050 100 0 0 {name=Cw9 value=5f}
-C {lab_pin.sym} 2050 70 0 1 {name=l93 lab=G3P}
-C {lab_pin.sym} 2050 130 0 1 {name=l94 lab=VSS}
-T {wire and bottom plate estimate} 2075 115 0 0 0.2 0.2 {}
-C {capa.sym} 2150 100 0 0 {name=Cw10 value=5f}
-C {lab_pin.sym} 2150 70 0 1 {name=l95 lab=G3N}
-C {lab_pin.sym} 2150 130 0 1 {name=l96 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1850 400 0 0 {name=R9 W=0.35 L=12.71 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1850 370 0 1 {name=l97 lab=G3P}
 C {lab_pin.sym} 1850 430 0 1 {name=l98 lab=VCM}
@@ -355,7 +320,7 @@ C {lab_pin.sym} 2520 -100 0 1 {name=l116 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1950 -100 0 0 {name=M13
 W=14.0
 L=0.15
-nf=7
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -374,7 +339,7 @@ T {0.88 of the pair, cancels its Cgd} 1995 -85 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2750 -100 0 0 {name=M14
 W=14.0
 L=0.15
-nf=7
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -392,7 +357,7 @@ C {lab_pin.sym} 2770 -100 0 1 {name=l124 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2350 200 0 0 {name=M15
 W=194
 L=0.5
-nf=39
+nf=40
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -408,13 +373,6 @@ C {lab_pin.sym} 2330 200 0 0 {name=l126 lab=IBIAS}
 C {lab_pin.sym} 2370 230 0 1 {name=l127 lab=VSS}
 C {lab_pin.sym} 2370 200 0 1 {name=l128 lab=VSS}
 T {tail, 38.8 times IBIAS} 2395 215 0 0 0.2 0.2 {}
-C {capa.sym} 2850 -400 0 0 {name=Cw11 value=5f}
-C {lab_pin.sym} 2850 -430 0 1 {name=l129 lab=OUT}
-C {lab_pin.sym} 2850 -370 0 1 {name=l130 lab=VSS}
-T {wire estimate} 2875 -385 0 0 0.2 0.2 {}
-C {capa.sym} 2950 -400 0 0 {name=Cw12 value=5f}
-C {lab_pin.sym} 2950 -430 0 1 {name=l131 lab=OUTB}
-C {lab_pin.sym} 2950 -370 0 1 {name=l132 lab=VSS}
 T {Bias} -400 560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 700 0 0 {name=M16
 W=5.0

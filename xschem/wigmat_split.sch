@@ -39,10 +39,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 360 -280 0 0 {name=CI model=cap_mim_m3_1 W=13.
 C {lab_pin.sym} 360 -310 0 1 {name=l16 lab=SINC}
 C {lab_pin.sym} 360 -250 0 1 {name=l17 lab=INC_RTN}
 T {355 fF: corner near 300 MHz with 1.5 kohm} 380 -300 0 0 0.2 0.2 {}
-C {capa.sym} 500 -280 0 0 {name=CW1 value=4f}
-C {lab_pin.sym} 500 -310 0 1 {name=l18 lab=SINC}
-C {lab_pin.sym} 500 -250 0 1 {name=l19 lab=INC_RTN}
-T {wire estimate} 520 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -200 80 0 0 {name=RT5 W=5.73 L=2.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -200 50 0 1 {name=l20 lab=REF}
 C {lab_pin.sym} -200 110 0 1 {name=l21 lab=REF_RTN}
@@ -69,7 +65,3 @@ C {lab_pin.sym} 360 50 0 1 {name=l34 lab=SREF}
 C {lab_pin.sym} 360 110 0 1 {name=l35 lab=REF_RTN}
 C {lab_pin.sym} 340 80 0 0 {name=l36 lab=REF_RTN}
 T {twin of RI, returns to REF_RTN} 380 60 0 0 0.2 0.2 {}
-C {capa.sym} 500 80 0 0 {name=CW2 value=4f}
-C {lab_pin.sym} 500 50 0 1 {name=l37 lab=SREF}
-C {lab_pin.sym} 500 110 0 1 {name=l38 lab=REF_RTN}
-T {wire estimate} 520 70 0 0 0.2 0.2 {}

@@ -122,16 +122,37 @@ driven through resistors (about 5 ns) by two inverters on VDDD.
 **Junctions forward at turn-on.** When a gate rises it pulls the floating
 p-well up before the channel forms, while the source and drain sit on 2 to
 5 pF of MIM and move much less: 0.2 to 0.34 V forward within about 5 ns of a
-bit turning on in the first version. Not fixed yet. The candidates are a
-p-well bootstrapped to its channel through explicit capacitors, or half-size
-dummies on the opposite drive to cancel the gate charge.
+bit turning on in the first version, and 0.15 V in the last one before the
+fix (`bank` at ss_cold, bit 0 at 100 ns, read from the saved p-well and
+source nodes).
 
 **Junctions forward in the off state at low codes.** The A-side node follows
-BANK_A (0.96 V peak at code 0), the p-well follows about a third of that, and
-the middle node barely moves, so the two-device stack does not share the
-voltage: about 0.6 V of swing against 0.4 V of DC margin. VSD at 0.72 V cut
-the forward voltage to 0.06 V but dropped Q to 10.8. The best version leaves
-+0.111 V (`bank` at tt), so `bank_junction` stands in the pending list.
+BANK_A (0.93 V peak at code 0), the p-well followed about a third of that
+through its junctions and gate, and the middle node barely moves, so the
+two-device stack did not share the voltage and the margin at code 0 was
+0.01 V at ss_cold. VSD at 0.72 V cut the forward voltage to 0.06 V but
+dropped Q to 10.8.
+
+**Fix: p-wells bootstrapped to their channels.** Each p-well now has two MIM
+capacitors of 1 fF per um of switch width, one to each of its device's
+source and drain, so at RF the well sits at the mean of the two and a gate
+step shares its charge with them. The fixed capacitor CF was removed,
+because the bootstrap capacitors raise the off-state capacitance of every
+branch by about the same amount. The attempts, all on the schematic:
+
+| Attempt | Change | junction_fwd_v, worst | q_min, worst | Range at ss_cold |
+|---|---|---|---|---|
+| 0 | first cut, VSD 0.35 of VDDD | +0.144 V (ss_cold) | 11.2 | 0.67 to 2.90 pF |
+| 1a | ideal capacitors, 4 fF/um, CF kept | -0.405 V (ss_cold only) | 18.2 | 1.46 to 2.90 pF |
+| 1b | ideal capacitors, 1 fF/um, CF kept | -0.159 V (ss_cold only) | 15.1 | 0.94 to 2.90 pF |
+| 1c | kit MIM, 1 fF/um, CF removed | -0.064 V (ss_cold) | 12.1 (ss_hot) | 0.55 to 2.47 pF |
+
+Attempt 1a proved the mechanism but raised code 0 so far that 63+j83 ohm
+fell below the bank. Attempt 1c is the design: in the `bank` bench the
+worst junction is -0.064 V (ss_cold) to -0.120 V (ff_hot), the oxide reaches
+1.933 V at ff_hot, and in `bank_low_r` (12.5 ohm, 950 MHz) the junction is
+-0.080 V and the oxide 1.933 V at ff_hot. The worst Q rose from 11.2 to 12.1 with the change; the
+cause of that rise was not isolated.
 
 **Q of 7.7 after a large bit turned on.** The gate step moved the source and
 drain DC by 0.2 to 0.3 V, which took microseconds to recover through bias
@@ -167,3 +188,50 @@ constant-gm reference scales the tails with the resistor. The detector as a
 whole still holds zc_corners within 3.6 deg on the bias cell. Not fixed yet:
 the limiter's tails want a current that tracks its loads less steeply, or a
 delay balance that holds over the bias spread.
+
+## 9 Layout of the core
+
+The core is drawn by `make layout`, one Magic script for each block and one
+for the core (`layout/`), from the kit's device generators. It is judged by
+`signoff/wigmat_core.toml`, whose drc, lvs and pex checks read the GDS.
+
+**Stale generated cells.** A generated device cell left as a .mag file in the
+folder where Magic runs is read back in place of a new one, and a resistor
+then came out with an empty bounding box. The layout rules empty their run
+folder first, and the scripts write only the GDS.
+
+**Resistor sliver at L 0.5 um.** The generator's 5.73 um wide res_high_po at
+exactly 0.5 um long gives a 0.01 um P+ poly sliver that Magic's rules refuse
+(poly.1a) and the KLayout deck passes. The eight damping resistors of the
+decoupling are 0.51 um long in the schematic and the layout.
+
+**Tap distance in the latch.** After the latch's input pair grew to 7.5 um
+fingers, its cross-coupled nfets sat more than 15 um from the one substrate
+tap (LU.2). A second tap strip runs between the EN bus and the nfet row.
+
+**Bias VSS through the substrate.** The bias cell's VSS rail first reached
+the core's VSS only through the substrate, which the lvs check refuses. Its
+rail now ends in a via stack on the core's metal5 strap.
+
+**Split outputs loaded unequally.** The extraction puts 60.8 fF on sinc and
+65.2 fF on sref, nearly all inside the split, because the reflected series
+capacitor has SREF on its bottom plate while the incident shunt capacitor
+has SINC on its top plate. By the first-order split, 4.4 fF against the
+355 fF capacitors moves the quadrature by about 0.2 deg. Not changed yet.
+
+**Per-width resistor models.** Magic extracts res_high_po as the kit's
+per-width devices (`res_high_po_0p35`, `_1p41`, `_5p73`), whose models read
+about 12 % higher for 0.35 um than the generic res_high_po of the
+schematics (bias cell `sense` node: 1.106 V extracted against 0.970 V, tt
+operating point). The extracted core therefore runs with slightly different
+bias levels from the schematic; the rows are judged on the extraction.
+
+**Simulation time of the extraction.** The common-centroid units make 478
+MOS instances where the schematic has 94, and with ngspice's default sparse
+solver one 62 ns zc decision took 67 s of CPU. Two changes bring it to
+about 10 s: the parallel units of each device are merged after the
+sign-off's own extraction and match (`tools/merge_parallel.py`, which sums
+widths, junction areas and perimeters and sets nf), and every run uses KLU.
+The sparse solver also ordered the schematic core badly once the split lost
+its wire-load capacitors (9.3 s against 1.1 s with KLU for 10 ns).
+
