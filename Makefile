@@ -19,7 +19,7 @@ FREQ     ?= 900e6
 
 DRAWN     = wigmat_split wigmat_limiter wigmat_gilbert wigmat_latch wigmat_bias
 
-.PHONY: all netlists logic layout block loop crossings test signoff clean
+.PHONY: all netlists logic layout block loop crossings png test signoff clean
 
 all: netlists logic layout
 
@@ -58,6 +58,10 @@ build/layout/wigmat_core.gds: $(wildcard layout/*.tcl)
 build/extracted/wigmat_core_merged.spice: build/layout/wigmat_core.gds build/netlist/wigmat_core_lvs.spice tools/merge_parallel.py
 	signoff extract signoff/wigmat_core.toml wigmat_core
 	$(PYTHON) tools/merge_parallel.py build/extracted/wigmat_core.spice $@
+
+# Picture of the drawn core for the docs, outside CI: KLayout's Python
+png: build/layout/wigmat_core.gds
+	$(PYTHON_EXE) tools/layout_png.py $< doc/layout_core.png
 
 # one block alone, while drawing: make block BLOCK=wigmat_latch RUN=build/run-x
 BLOCK ?= wigmat_latch

@@ -37,9 +37,9 @@ foreach k 1 2 3 4
   alterparam gamma = $g
   alterparam delta = $d
   reset
-  tran 20p 62n 0 20p
-  meas tran dec_level find v(DEC) at=61.9n
-  meas tran supply_level find v(VDDA) at=61.9n
+  tran 20p 64n 0 20p
+  meas tran dec_level find v(DEC) at=63.9n
+  meas tran supply_level find v(VDDA) at=63.9n
   let share = dec_level / supply_level
   echo "gamma $g delta $d dec_share $&share"
   set miss = 0

@@ -34,7 +34,9 @@ let delays[8] = 12n
 let errors = vector(9)
 let bounce = 0
 let undecided = 0
-let search_stop = 112e-9
+* DEC is read 4.9 ns after EN rises (the zc bench reads it at 3.9 ns; a stop
+* at 114 ns met a time-step failure at the ripple edges on the extracted core)
+let search_stop = 115e-9
 
 let case = 0
 while case < 9

@@ -23,7 +23,9 @@ save v(DEC) v(VDDA)
 * ============================================================================
 * Search on delta over +-16 deg: 7 decisions, 0.25 deg resolution
 * ============================================================================
-let search_stop = 62e-9
+* DEC is read 3.9 ns after EN rises: near the crossing the drawn latch
+* takes up to 1.9 ns to resolve, and the counter reads DEC 50 ns later
+let search_stop = 64e-9
 let undecided = 0
 let bounce = 0
 let track_bounce = 0

@@ -242,11 +242,17 @@ proc gilbert::link {bb nx w i j y} {
     wire metal2 0.4 $xi $y $xj $y
 }
 
-# a dummy body shorted end to end
+# a dummy body shorted end to end and tied to the VSS strap on its side at
+# mid-height, so that it neither floats nor couples a free node to XP/XN
 proc gilbert::short {bb nx w i} {
+    variable strap
     lassign [gilbert::heads $bb] low high
     set x [gilbert::body $bb $nx $w $i]
     rect metal1 [expr {$x - 0.5}] $low [expr {$x + 0.5}] $high
+    set mid [expr {($low + $high) / 2.0}]
+    set xs [gilbert::x [expr {$x < $gilbert::half_width ? -1 : 1}] $strap]
+    via metal1 metal2 $x $mid
+    wire metal2 0.4 $x $mid $xs $mid
 }
 
 # ----------------------------------------------------------------------------

@@ -14,7 +14,7 @@ namespace eval limiter {
     variable neutral_w    {9.0    10.5   14.0}
     variable neutral_nf   {4      6      8}
     variable pair_l       0.15
-    variable load_l       {16.53  15.9   4.68}
+    variable load_l       {16.53  15.9  4.68}
     variable bias_l       {30.0   14.9   12.71}
     variable tail_w       {46.0   73.0   194.0}
     variable tail_nf      {10     16     40}

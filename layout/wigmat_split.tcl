@@ -7,6 +7,9 @@
 # ----------------------------------------------------------------------------
 set split_term_l     2.4
 set split_series_l   25.2
+# RR is shorter than RI so that the reflected arm leads by about 2 deg more,
+# which centres the reflected limiter's extra lag at small |G| (design notes)
+set split_shunt_l    22.0
 set split_cap_w      13.2
 set split_res_w      5.73
 set split_res_gap    1.0
@@ -99,9 +102,13 @@ proc split_half {side} {
         [split_x $side 28.6] [expr {$term_low + 1.0225}]
 
     # series resistor and its dummy above the first two units
+    # RR is drawn shorter with its top head level with RI's, so that the
+    # output runs stay mirror images
     set y_series [expr {$term_top + $gap}]
-    set bb_series [split_resistor $series $side 0.5 $y_series $::split_series_l]
-    set bb_dummy  [split_resistor $dummy $side [expr {0.5 + $pitch}] $y_series $::split_series_l]
+    set l_res [expr {$side < 0 ? $::split_series_l : $::split_shunt_l}]
+    set y_res [expr {$y_series + $::split_series_l - $l_res}]
+    set bb_series [split_resistor $series $side 0.5 $y_res $l_res]
+    set bb_dummy  [split_resistor $dummy $side [expr {0.5 + $pitch}] $y_res $l_res]
     lassign [split_heads $bb_series] x_series series_low series_high
     lassign [split_heads $bb_dummy] x_dummy dummy_low dummy_high
 
@@ -148,10 +155,13 @@ proc split_half {side} {
         wire metal2 $wide $x_series $term_low $x_series $series_low
         via metal1 metal2 $x_series $term_low $wide
 
-        # output joins the bottom plate, top plate fed from the sample bar
-        wire metal3 $wide $x_plate [expr {$cy2 - 1.0}] $x_plate [expr {$cy2 + 2.0}]
-        via metal1 metal4 $x_plate $term_high $wide
-        wire metal4 $wide $x_plate $term_high $x_plate [expr {$cy1 + 1.0}]
+        # output on the top plate as in the incident half, so that the bottom
+        # plate's substrate capacitance sits on the low-impedance sample bar
+        # and not on SREF
+        via metal3 metal4 $x_plate [expr {$cy2 + 2.0}] $wide
+        wire metal4 $wide $x_plate [expr {$cy2 - 1.0}] $x_plate [expr {$cy2 + 2.0}]
+        via metal1 metal3 $x_plate $term_high $wide
+        wire metal3 $wide $x_plate $term_high $x_plate [expr {$cy1 + 1.0}]
     }
     return [list $y_top $x_sample $x_return $x_plate]
 }

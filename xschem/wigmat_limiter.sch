@@ -117,7 +117,7 @@ C {lab_pin.sym} 730 -100 0 0 {name=l34 lab=G1N}
 C {lab_pin.sym} 770 -70 0 1 {name=l35 lab=D1N}
 C {lab_pin.sym} 770 -100 0 1 {name=l36 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 350 200 0 0 {name=M5
-W=46
+W=46.0
 L=0.5
 nf=10
 mult=1
@@ -236,7 +236,7 @@ C {lab_pin.sym} 1730 -100 0 0 {name=l78 lab=G2N}
 C {lab_pin.sym} 1770 -70 0 1 {name=l79 lab=D2N}
 C {lab_pin.sym} 1770 -100 0 1 {name=l80 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1350 200 0 0 {name=M10
-W=73
+W=73.0
 L=0.5
 nf=16
 mult=1
@@ -355,7 +355,7 @@ C {lab_pin.sym} 2730 -100 0 0 {name=l122 lab=G3N}
 C {lab_pin.sym} 2770 -70 0 1 {name=l123 lab=OUTB}
 C {lab_pin.sym} 2770 -100 0 1 {name=l124 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2350 200 0 0 {name=M15
-W=194
+W=194.0
 L=0.5
 nf=40
 mult=1

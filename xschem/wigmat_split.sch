@@ -57,11 +57,11 @@ C {lab_pin.sym} 40 110 0 1 {name=l30 lab=REF_RTN}
 C {lab_pin.sym} 20 80 0 0 {name=l31 lab=REF_RTN}
 T {same termination as the incident pair} -220 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 80 0 0 {name=CR model=cap_mim_m3_1 W=13.2 L=13.2 MF=1 spiceprefix=X}
-C {lab_pin.sym} 200 50 0 1 {name=l32 lab=REF}
-C {lab_pin.sym} 200 110 0 1 {name=l33 lab=SREF}
-T {twin of CI} 220 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 360 80 0 0 {name=RR W=5.73 L=25.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 200 50 0 1 {name=l32 lab=SREF}
+C {lab_pin.sym} 200 110 0 1 {name=l33 lab=REF}
+T {twin of CI, top plate on SREF} 220 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 360 80 0 0 {name=RR W=5.73 L=22.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 360 50 0 1 {name=l34 lab=SREF}
 C {lab_pin.sym} 360 110 0 1 {name=l35 lab=REF_RTN}
 C {lab_pin.sym} 340 80 0 0 {name=l36 lab=REF_RTN}
-T {twin of RI, returns to REF_RTN} 380 60 0 0 0.2 0.2 {}
+T {RI less 13 %: the arm leads 2 deg more, against the reflected limiter lag at small |G|} 380 60 0 0 0.2 0.2 {}
