@@ -17,6 +17,11 @@ ren en_open EN 50
 xcore INC INC_RTN REF REF_RTN EN DEC READY VDDA VSS wigmat_core
 xload DEC VSS VSS VDDD VDDD dec_buf sky130_fd_sc_hd__buf_2
 
+* Gear integration: with trapezoidal steps the bond wires' node vdda_w rang
+* at the ripple edges on the extracted core, and some runs stopped at their
+* last time point with "timestep too small"
+.option method=gear
+
 .control
 save v(DEC) v(VDDA) v(VSS)
 
@@ -34,9 +39,8 @@ let delays[8] = 12n
 let errors = vector(9)
 let bounce = 0
 let undecided = 0
-* DEC is read 4.9 ns after EN rises (the zc bench reads it at 3.9 ns; a stop
-* at 114 ns met a time-step failure at the ripple edges on the extracted core)
-let search_stop = 115e-9
+* DEC is read 3.9 ns after EN rises, as in the zc bench
+let search_stop = 114e-9
 
 let case = 0
 while case < 9

@@ -164,8 +164,9 @@ The findings are listed in the following table.
      - moderate
      - The fixed bank capacitor was removed (the p-well bootstrap capacitors
        of R7 take its place in the off state), so the load now settles at
-       codes 1 and 2 at 950 MHz on ss_cold. The loop runs at 850 and 950
-       MHz at every corner.
+       codes 1 and 2 at 950 MHz on ss_cold and ss_hot (whole sign-off run,
+       extracted core, dither \|G\| 0.260 at most). The loop runs at 850
+       and 950 MHz at every corner.
      - ``loop_band_settle``, ``loop_band_gamma`` (850 and 950 MHz, every
        corner), ``loop_capacitive_gamma``
    * - R6
@@ -177,7 +178,9 @@ The findings are listed in the following table.
      - The limiter bench now drives the core's pin pairs as the coupler
        does at \|G\| 0.2, 0.4 and 0.6, so both limiters run on the bias cell
        and see exactly the amplitudes that the split delivers (16 to 60 mV
-       over the corners and the band).
+       over the corners and the band). On the extracted core the three
+       limiter rows miss (gain 26.7 dB, swing 0.37 V, spread 7.2 deg) and
+       stand pending after three recorded attempts (design notes, section 8).
      - ``limiter_gain``, ``limiter_swing``, ``limiter_delay``
    * - R7
      - Junctions forward by 0.075 to 0.147 V in the loop bench at every
@@ -186,7 +189,9 @@ The findings are listed in the following table.
      - serious
      - Each p-well has MIM capacitors of 1 fF per um of switch width to its
        device's source and drain, so it sits at their mean at RF and shares
-       a gate step with them.
+       a gate step with them. Whole sign-off run: -0.064 V at worst in the
+       bank bench and -0.032 V with the 12.5 ohm antenna (schematic bank);
+       -0.06 to -0.19 V in the loop and tester runs with the supplies up.
      - ``bank_junction``, ``bank_low_r_junction``, ``bank_low_r_oxide``; the
        loop, tester and band benches print their largest junction voltage
    * - R8
@@ -195,7 +200,11 @@ The findings are listed in the following table.
      - serious
      - The core is drawn with the incident and reflected paths as mirror
        images; its extraction is what the zero-crossing, ripple and loop
-       rows simulate.
+       rows simulate. The extraction found the split's outputs 4.4 fF apart
+       (reflected capacitor's bottom plate on SREF, now on REF) and the
+       reflected limiter 2.5 deg later at 16 mV than at 29 mV; RR is trimmed
+       so that the reflected arm leads by about 2 deg (design notes,
+       section 9).
      - ``zc_corners``, ``zc_mismatch``, ``ripple_shift`` and the loop rows
        on the extracted core; lvs and pex of ``signoff/wigmat_core.toml``
    * - R9
@@ -204,6 +213,7 @@ The findings are listed in the following table.
      - moderate
      - The specification sets the active current at typical only; the
        current at every corner is printed by the loop bench and recorded in
-       the README's results.
+       the README's results: 3.44 mA at tt and 4.76 mA at ff_hot on the
+       extracted core.
      - ``active_current``; the loop bench's supply_ma at every corner
 

@@ -105,3 +105,50 @@ proc pin {name layer x y index} {
     label $name c $layer
     port make $index
 }
+
+# ----------------------------------------------------------------------------
+# Places an nfet (kind n) or pfet (kind p) centred on x with its diffusion
+# starting at yb; pad is top or bottom, the only side with gate contacts.
+# Returns a dict of strip x positions, diffusion span, gate x, pad y and L.
+proc fet {name kind x yb w l nf pad} {
+    set pitch [expr {$l + 0.29}]
+    set width [expr {$nf * $l + ($nf + 1) * 0.29}]
+    if {$kind eq "n"} {
+        set device sky130_fd_pr__nfet_01v8
+        set margin [expr {$pad eq "top" ? 0.13 : 0.44}]
+        set reach  0.275
+    } else {
+        set device sky130_fd_pr__pfet_01v8
+        set margin [expr {$pad eq "top" ? 0.31 : 0.5}]
+        set width  [expr {$width + 0.36}]
+        set reach  0.32
+    }
+    set topc [expr {$pad eq "top"}]
+    set botc [expr {$pad ne "top"}]
+    device $name $device [expr {$x - $width / 2.0}] [expr {$yb - $margin}] \
+        w $w l $l nf $nf guard 0 topc $topc botc $botc
+    set yt [expr {$yb + $w}]
+    set strips {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend strips [expr {$x + ($k - $nf / 2.0) * $pitch}]
+    }
+    set gates {}
+    for {set k 0} {$k < $nf} {incr k} {
+        lappend gates [expr {$x + ($k - ($nf - 1) / 2.0) * $pitch}]
+    }
+    set pad_y [expr {$pad eq "top" ? $yt + $reach : $yb - $reach}]
+    return [dict create x $x strips $strips gates $gates yb $yb yt $yt pad $pad_y l $l]
+}
+
+# a dummy's gate pad, strips and diffusion shorted in metal1
+proc fet_short {fet} {
+    set strips [dict get $fet strips]
+    set x1 [expr {[lindex $strips 0] - 0.115}]
+    set x2 [expr {[lindex $strips end] + 0.115}]
+    set pad [dict get $fet pad]
+    if {$pad < [dict get $fet yb]} {
+        rect metal1 $x1 [expr {$pad - 0.115}] $x2 [expr {[dict get $fet yb] + 0.3}]
+    } else {
+        rect metal1 $x1 [expr {[dict get $fet yt] - 0.3}] $x2 [expr {$pad + 0.115}]
+    }
+}

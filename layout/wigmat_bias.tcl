@@ -47,30 +47,9 @@ set bias_cap_w         22.0
 # ----------------------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------------------
-# Places a one-finger nfet (kind n) or pfet (kind p) centred on x with its
-# diffusion starting at yb; pad is top or bottom, the only side with a gate
-# contact. Returns the strip x positions, gate x, diffusion span and pad y.
+# A one-finger nfet (kind n) or pfet (kind p), as placed by fet (common.tcl)
 proc bias_fet {name kind x yb w l pad} {
-    set width [expr {$l + 0.58}]
-    if {$kind eq "n"} {
-        set device sky130_fd_pr__nfet_01v8
-        set margin [expr {$pad eq "top" ? 0.13 : 0.44}]
-        set reach  0.275
-    } else {
-        set device sky130_fd_pr__pfet_01v8
-        set margin [expr {$pad eq "top" ? 0.31 : 0.5}]
-        set width  [expr {$width + 0.36}]
-        set reach  0.32
-    }
-    set topc [expr {$pad eq "top"}]
-    set botc [expr {$pad ne "top"}]
-    device $name $device [expr {$x - $width / 2.0}] [expr {$yb - $margin}] \
-        w $w l $l nf 1 guard 0 topc $topc botc $botc
-    set offset [expr {$l / 2.0 + 0.145}]
-    set yt [expr {$yb + $w}]
-    set pad_y [expr {$pad eq "top" ? $yt + $reach : $yb - $reach}]
-    return [dict create x $x strips [list [expr {$x - $offset}] [expr {$x + $offset}]] \
-        yb $yb yt $yt pad $pad_y l $l]
+    return [fet $name $kind $x $yb $w $l 1 $pad]
 }
 
 proc bias_strip {fet k} {
@@ -101,15 +80,8 @@ proc bias_diode {fet k} {
 
 # every terminal of a dummy shorted, strips run on to the rail at y_rail
 proc bias_dummy {fet y_rail} {
+    fet_short $fet
     set strips [dict get $fet strips]
-    set x1 [expr {[lindex $strips 0] - 0.115}]
-    set x2 [expr {[lindex $strips end] + 0.115}]
-    set pad [dict get $fet pad]
-    if {$pad < [dict get $fet yb]} {
-        rect metal1 $x1 [expr {$pad - 0.115}] $x2 [expr {[dict get $fet yb] + 0.3}]
-    } else {
-        rect metal1 $x1 [expr {[dict get $fet yt] - 0.3}] $x2 [expr {$pad + 0.115}]
-    }
     foreach x $strips {
         bias_rail $fet $x $y_rail
     }

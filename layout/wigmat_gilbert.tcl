@@ -242,6 +242,16 @@ proc gilbert::link {bb nx w i j y} {
     wire metal2 0.4 $xi $y $xj $y
 }
 
+# a row of nx 5.73 um res_high_po bodies centred on xc; returns its box
+proc gilbert::resistors {name bottom l nx xc} {
+    set bb [device $name sky130_fd_pr__res_high_po_5p73 0 $bottom l $l nx $nx guard 0]
+    set shift [expr {$xc - ([lindex $bb 0] + [lindex $bb 2]) / 2.0}]
+    select cell $name
+    move e ${shift}um
+    select clear
+    return [bbox $name]
+}
+
 # a dummy body shorted end to end and tied to the VSS strap on its side at
 # mid-height, so that it neither floats nor couples a free node to XP/XN
 proc gilbert::short {bb nx w i} {
@@ -426,12 +436,7 @@ proc draw_wigmat_gilbert {} {
     # loads R1/R2, R1 R2 R2 R1 between dummies
     set nx 6
     set w 5.73
-    set rl [device load sky130_fd_pr__res_high_po_5p73 0 $load_bottom l $load_l nx $nx guard 0]
-    set shift [expr {$xc - ([lindex $rl 0] + [lindex $rl 2]) / 2.0}]
-    select cell load
-    move e ${shift}um
-    select clear
-    set rl [bbox load]
+    set rl [gilbert::resistors load $load_bottom $load_l $nx $xc]
     lassign [gilbert::heads $rl] low high
     gilbert::short $rl $nx $w 0
     gilbert::short $rl $nx $w 5
@@ -451,12 +456,7 @@ proc draw_wigmat_gilbert {} {
 
     # second section R3/R4, interleaved with R3 on the odd bodies
     set nx 12
-    set rf [device filter sky130_fd_pr__res_high_po_5p73 0 $filter_bottom l $filter_l nx $nx guard 0]
-    set shift [expr {$xc - ([lindex $rf 0] + [lindex $rf 2]) / 2.0}]
-    select cell filter
-    move e ${shift}um
-    select clear
-    set rf [bbox filter]
+    set rf [gilbert::resistors filter $filter_bottom $filter_l $nx $xc]
     lassign [gilbert::heads $rf] low high
     set upper [expr {$high + 0.55}]
     set lower [expr {$high - 0.55}]

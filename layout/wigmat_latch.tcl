@@ -28,39 +28,6 @@ set latch_drive      {2.0 1.0}
 # ----------------------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------------------
-# Places an nfet (kind n) or pfet (kind p) centred on x with its diffusion
-# starting at yb; pad is top or bottom, the only side with gate contacts.
-# Returns a dict of strip x positions, diffusion span, gate x and pad y.
-proc latch_fet {name kind x yb w l nf pad} {
-    set pitch [expr {$l + 0.29}]
-    set width [expr {$nf * $l + ($nf + 1) * 0.29}]
-    if {$kind eq "n"} {
-        set device sky130_fd_pr__nfet_01v8
-        set margin [expr {$pad eq "top" ? 0.13 : 0.44}]
-        set reach  0.275
-    } else {
-        set device sky130_fd_pr__pfet_01v8
-        set margin [expr {$pad eq "top" ? 0.31 : 0.5}]
-        set width  [expr {$width + 0.36}]
-        set reach  0.32
-    }
-    set topc [expr {$pad eq "top"}]
-    set botc [expr {$pad ne "top"}]
-    device $name $device [expr {$x - $width / 2.0}] [expr {$yb - $margin}] \
-        w $w l $l nf $nf guard 0 topc $topc botc $botc
-    set yt [expr {$yb + $w}]
-    set strips {}
-    for {set k 0} {$k <= $nf} {incr k} {
-        lappend strips [expr {$x + ($k - $nf / 2.0) * $pitch}]
-    }
-    set gates {}
-    for {set k 0} {$k < $nf} {incr k} {
-        lappend gates [expr {$x + ($k - ($nf - 1) / 2.0) * $pitch}]
-    }
-    set pad_y [expr {$pad eq "top" ? $yt + $reach : $yb - $reach}]
-    return [dict create x $x strips $strips gates $gates yb $yb yt $yt pad $pad_y]
-}
-
 # strip k of a placed device to a metal2 bus at y
 proc latch_tap {fet k y} {
     via metal1 metal2 [lindex [dict get $fet strips] $k] $y 0.32
@@ -76,15 +43,8 @@ proc latch_pads {fet} {
 
 # shorts every terminal of a dummy and runs metal1 to the rail at y_rail
 proc latch_dummy {fet y_rail} {
+    fet_short $fet
     set strips [dict get $fet strips]
-    set x1 [expr {[lindex $strips 0] - 0.115}]
-    set x2 [expr {[lindex $strips end] + 0.115}]
-    set pad [dict get $fet pad]
-    if {$pad < [dict get $fet yb]} {
-        rect metal1 $x1 [expr {$pad - 0.115}] $x2 [expr {[dict get $fet yb] + 0.3}]
-    } else {
-        rect metal1 $x1 [expr {[dict get $fet yt] - 0.3}] $x2 [expr {$pad + 0.115}]
-    }
     foreach x $strips {
         wire metal1 0.23 $x [dict get $fet yb] $x $y_rail
     }
@@ -102,8 +62,8 @@ proc latch_bus {y x1 x2} {
 proc latch_column {name_p name_n x side sizes} {
     global latch_y
     lassign $sizes wp wn
-    set nfet [latch_fet $name_n n $x [expr {$latch_y(n_top) - $wn}] $wn $::latch_l 1 top]
-    set pfet [latch_fet $name_p p $x $latch_y(p_bottom) $wp $::latch_l 1 bottom]
+    set nfet [fet $name_n n $x [expr {$latch_y(n_top) - $wn}] $wn $::latch_l 1 top]
+    set pfet [fet $name_p p $x $latch_y(p_bottom) $wp $::latch_l 1 bottom]
     wire metal1 0.26 $x [dict get $nfet pad] $x [dict get $pfet pad]
     set inner [expr {$x - 0.22 * $side}]
     set outer [expr {$x + 0.22 * $side}]
@@ -286,7 +246,7 @@ proc draw_wigmat_latch {} {
         switch $kind {
             A - B {
                 set name [expr {$kind eq "A" ? "M2_$count(A)" : "M3_$count(B)"}]
-                set fet [latch_fet $name n $centre $yb1 $::latch_in_w $::latch_in_l \
+                set fet [fet $name n $centre $yb1 $::latch_in_w $::latch_in_l \
                     $::latch_in_nf bottom]
                 latch_pads $fet
                 set y_drain [expr {$kind eq "A" ? $y_dp : $y_dn}]
@@ -301,7 +261,7 @@ proc draw_wigmat_latch {} {
                 lappend row1 $centre
             }
             T {
-                set fet [latch_fet M1_$count(T) n $centre [expr {$yb1 + 0.5}] \
+                set fet [fet M1_$count(T) n $centre [expr {$yb1 + 0.5}] \
                     $::latch_tail_w $::latch_tail_l 1 top]
                 set inner [expr {$centre < $xc ? 1 : 0}]
                 latch_tap $fet $inner $y_tail
@@ -312,7 +272,7 @@ proc draw_wigmat_latch {} {
                 lappend tails $centre
             }
             D {
-                set fet [latch_fet MD1_$count(D) n $centre $yb1 $::latch_in_w $::latch_in_l \
+                set fet [fet MD1_$count(D) n $centre $yb1 $::latch_in_w $::latch_in_l \
                     $::latch_in_nf bottom]
                 latch_dummy $fet $y_rail
                 lappend dummies1 $centre
@@ -351,19 +311,19 @@ proc draw_wigmat_latch {} {
         incr i
         incr count($kind)
         if {$kind eq "D"} {
-            set fet [latch_fet MD2_$count(D) n $centre $yb2 $::latch_xn_w $::latch_xn_l 1 top]
+            set fet [fet MD2_$count(D) n $centre $yb2 $::latch_xn_w $::latch_xn_l 1 top]
             latch_dummy $fet $yb2
             set dummy_x [lindex $dummies1 [expr {$count(D) - 1}]]
             set y_tie [expr {$yb2 + 0.3}]
             path metal1 0.3 [list $centre $y_tie $dummy_x $y_tie $dummy_x [expr {$yt1 - 0.2}]]
-            set fet [latch_fet MD3_$count(D) p $centre $yb3 $::latch_xp_w $::latch_xp_l 1 bottom]
+            set fet [fet MD3_$count(D) p $centre $yb3 $::latch_xp_w $::latch_xp_l 1 bottom]
             latch_dummy $fet $y_vdda
             continue
         }
         set n_name [expr {$kind eq "A" ? "M4_$count(A)" : "M5_$count(B)"}]
         set p_name [expr {$kind eq "A" ? "M6_$count(A)" : "M7_$count(B)"}]
-        set nfet [latch_fet $n_name n $centre $yb2 $::latch_xn_w $::latch_xn_l 1 top]
-        set pfet [latch_fet $p_name p $centre $yb3 $::latch_xp_w $::latch_xp_l 1 bottom]
+        set nfet [fet $n_name n $centre $yb2 $::latch_xn_w $::latch_xn_l 1 top]
+        set pfet [fet $p_name p $centre $yb3 $::latch_xp_w $::latch_xp_l 1 bottom]
         latch_tap $nfet 0 $y2(${kind}_s)
         latch_tap $nfet 1 $y2(${kind}_d)
         latch_tap $pfet 1 $y3(${kind}_d)
@@ -389,10 +349,10 @@ proc draw_wigmat_latch {} {
     set x_m9  [expr {2 * $xc - $x_m8}]
     set x_m10 [expr {$xc - (($n_col + 7) / 2.0) * $unit}]
     set x_m11 [expr {2 * $xc - $x_m10}]
-    set m8  [latch_fet M8 p $x_m8 $yb3 $::latch_reset_w $::latch_l 1 bottom]
-    set m9  [latch_fet M9 p $x_m9 $yb3 $::latch_reset_w $::latch_l 1 bottom]
-    set m10 [latch_fet M10 p $x_m10 $yb3 $::latch_reset_w $::latch_l 1 bottom]
-    set m11 [latch_fet M11 p $x_m11 $yb3 $::latch_reset_w $::latch_l 1 bottom]
+    set m8  [fet M8 p $x_m8 $yb3 $::latch_reset_w $::latch_l 1 bottom]
+    set m9  [fet M9 p $x_m9 $yb3 $::latch_reset_w $::latch_l 1 bottom]
+    set m10 [fet M10 p $x_m10 $yb3 $::latch_reset_w $::latch_l 1 bottom]
+    set m11 [fet M11 p $x_m11 $yb3 $::latch_reset_w $::latch_l 1 bottom]
     foreach {fet drain source y_bus} [list $m8 1 0 $y3(A_d) $m9 0 1 $y3(B_d)] {
         latch_tap $fet $drain $y_bus
         set s [lindex [dict get $fet strips] $source]

@@ -35,60 +35,100 @@ macro. `wigmat_top` adds the counter, the kit buffers and the bank.
 
 ## 2 Results
 
-Every figure below comes from the schematic (no layout is drawn yet) in
-the whole `signoff run signoff/wigmat.toml` of 2026-12-22 on this machine,
-which ended SIGNOFF OPEN with every failed row in `signoff/pending`. The
-corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -20 C), ss_hot (1.71 V,
-85 C) and ff_hot (1.89 V, 85 C), with slow and fast passives at the ss and
-ff corners. The worst value over the corners is given.
+The figures below come from the whole `signoff run signoff/wigmat.toml` of
+2026-12-22 on this machine, except the ripple row, which comes from `signoff
+sim signoff/wigmat.toml ripple` of the same day: in the whole run three of
+its four corners stopped with "timestep too small" at their last time
+point, and the bench now integrates with Gear (design notes, section 9). The detector core is drawn (design notes,
+section 9), and every bench that instantiates
+`wigmat_core` simulates its extraction: the Source column says which rows
+rest on the extracted core and which on schematics alone. signoff prints
+"on the schematic" for every row, because the kit buffer in each bench and
+the bank have no layout. The corners are tt (1.80 V, 27 C), ss_cold (1.71 V,
+-20 C), ss_hot (1.71 V, 85 C) and ff_hot (1.89 V, 85 C), with slow and fast
+passives at the ss and ff corners. The worst value over the corners is
+given.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Zero-crossing error, 3 sigma of 20 mismatch samples, \|G\| 0.2 | within 8 deg | 4.86 deg | tt, 850 MHz, gamma -0.2 | met |
-| Zero-crossing error over corners, \|G\| 0.2 to 0.6 | within 8 deg | -3.63 deg | tt, 850 MHz, gamma -0.6 | met |
-| Zero-crossing error, mismatch (stretch) | within 4 deg | 4.86 deg | tt | missed |
-| Zero-crossing error, corners (stretch) | within 4 deg | -3.63 deg | tt | met |
-| Shift under 100 mV, 10 MHz supply ripple | 2 deg | 0.25 deg | every corner | met |
-| Loop settling from code 0, 63+j83 ohm, typical | 16 periods | 4 | tt | met |
-| Loop settling from code 0, every corner | 16 periods | 4 | tt, ff_hot | met |
-| \|G\| at both dither codes | 0.35 | 0.285 | ff_hot | met |
-| Active current, VDDA plus VDDD | 4.6 mA | 3.48 mA | tt | met |
-| Decision flips in one code sweep | exactly 1 | 1 | every corner | met |
-| Lowest bank Q over 16 codes | 10 | 11.2 | ss_cold | met |
-| Lowest bank Q (stretch) | 15 | 11.2 | ss_cold | missed |
-| Largest switch junction forward voltage | 0 V | 0.144 V | ss_cold | pending |
-| Reference within 5 % after the supply ramp | 2 us | 0.85 us | tt | met |
-| Model against transistors | 2 deg | none | | pending, not built |
-| Logic bench, setup and hold slack, routing | 0 | none | | pending, not built |
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| Zero-crossing error, 3 sigma of 20 mismatch samples, \|G\| 0.2 | within 8 deg | -7.19 deg | tt, 950 MHz, gamma -0.2 | extracted core | met |
+| Zero-crossing error over corners, \|G\| 0.2 to 0.6 | within 8 deg | -7.63 deg | ss_hot, 950 MHz, gamma 0.6 | extracted core | met |
+| Zero-crossing error, mismatch (stretch) | within 4 deg | -7.19 deg | tt | extracted core | missed |
+| Zero-crossing error, corners (stretch) | within 4 deg | -7.63 deg | ss_hot | extracted core | missed |
+| Shift under 100 mV, 10 MHz supply ripple | 2 deg | 0.25 deg | every corner | extracted core | met |
+| Loop settling from code 0, 63+j83 ohm, typical | 16 periods | 5 | tt | extracted core | met |
+| Loop settling from code 0, every corner | 16 periods | 6 | ff_hot | extracted core | met |
+| \|G\| at both dither codes | 0.35 | 0.237 | ss_cold | extracted core | met |
+| Active current, VDDA plus VDDD | 4.6 mA | 3.44 mA | tt | extracted core | met |
+| Decision flips in one code sweep | exactly 1 | 1 | every corner | extracted core | met |
+| Lowest bank Q over 16 codes | 10 | 12.1 | ss_hot | schematic | met |
+| Lowest bank Q (stretch) | 15 | 12.1 | ss_hot | schematic | missed |
+| Largest switch junction forward voltage | 0 V | -0.064 V | ss_cold | schematic | met |
+| Reference within 5 % after the supply ramp | 2 us | 0.85 us | tt | schematic | met |
+| Model against transistors | 2 deg | none | | | pending, not built |
+| Logic bench, setup and hold slack, routing | 0 | none | | | pending, not built |
 
-The active current includes 0.05 mA for the counter, the budget's estimate,
-since the counter draws no current under d_cosim. The rows of the project's
-own, the block targets of the architecture and the review's cases, are in
-`signoff/wigmat.toml`; in the same run the limiter swing at ff_hot (0.49 V
-against 0.6 V), the latch offset (-8.9 mV against 8 mV at 3 sigma) and the
-bank's junction and oxide with a 12.5 ohm antenna (0.256 V and 1.99 V)
-missed, and stand in `signoff/pending` with their causes.
+The project's own rows in the same run:
 
-One run of each bench at tt took the CPU time below, against the budget of
-the architecture.
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| Loop at 850 and 950 MHz, settling | 16 periods | 6 | tt and ff_hot, 850 MHz | extracted core | met |
+| Loop at 850 and 950 MHz, dither \|G\| | 0.35 | 0.260 | ss_hot, 950 MHz | extracted core | met |
+| Loop on 63-j83 ohm, dither \|G\| | 0.35 | 0.053 | tt | extracted core | met |
+| Loop after a 1 us supply ramp | 16 periods | 8 | ff_hot | extracted core | met |
+| Limiter gain at 950 MHz | 28 dB | 26.7 dB | ss_hot | extracted core | pending |
+| Limiter swing at the smallest sample | 0.6 V | 0.366 V | ff_hot | extracted core | pending |
+| Limiter delay spread over the samples | 1.5 deg | 7.20 deg | ss_cold | extracted core | pending |
+| Latch offset, 3 sigma of 20 samples | 8 mV | -7.14 mV | tt | schematic | met |
+| Bank oxide voltage | 1.95 V | 1.933 V | ff_hot | schematic | met |
+| Bank junction and oxide, 12.5 ohm antenna, 950 MHz | 0 V, 1.95 V | -0.032 V, 1.933 V | ss_cold, ff_hot | schematic | met |
+| Detector slope, headroom, filter settling and residue | | all met | | schematic | met |
+
+The drawn core alone is judged by `signoff run signoff/wigmat_core.toml`,
+which ended SIGNOFF PASS on the same day: drc (Magic and KLayout decks), lvs
+(netgen), pex, four decisions at 20 deg off a resistive load at each of the
+four corners on the extracted core (`core_decisions`, none wrong), and the
+planted layout fault, caught by lvs.
+
+The loop bench prints the active current at every corner (extracted core,
+counter at the budget's 0.05 mA): 3.44 mA at tt, 2.61 mA at ss_cold, 3.27 mA
+at ss_hot and 4.76 mA at ff_hot. The specification sets the current at tt
+only; the bias cell scales the limiter tails with the resistors, which makes
+ff_hot the highest.
+
+Notes on the runs:
+
+- The bank, latch and Gilbert benches hold their blocks alone and stay on
+  the schematic; the bank is not drawn.
+- The supply-ramp loop run prints a junction figure of +0.37 V at every
+  corner, against -0.06 to -0.19 V in every loop, band, capacitive-load and
+  tester run with the supplies up. The carrier runs from t = 0 in that bench
+  while VDDD ramps from 0 V, so the figure comes from the unpowered part of
+  the ramp, where the bank is not biased; no row judges it.
+- The zc bench reads DEC 3.9 ns after EN and the ripple bench 4.9 ns after
+  EN, because the drawn latch resolves in up to 1.9 ns near the crossing.
+
+One run of each bench's sign-off deck at tt took the user CPU time below,
+measured with `/usr/bin/time` on the deck that the sign-off wrote. ngspice
+ran two threads of its own although OMP_NUM_THREADS was 1, so the figures
+hold both; "loaded" runs shared the eight cores with four other ngspice
+runs, "idle" ones had the machine alone. The loop bench is over its 3 min
+budget in the loaded run, and the ripple bench is over its 5 min budget in
+CPU time (its wall time is 4.9 min); neither was timed with ngspice held to
+one thread.
 
 | Bench | CPU at tt | Budget |
 |---|---|---|
-| zc (one search, 7 decisions) | 18 s | 30 s |
-| ripple (9 searches) | 4.9 min | 4 min |
-| loop | 2.7 min | 3 min |
-| tester | 1.9 min | 3 min |
-| bank | 45 s | 1 min |
-| startup | 1 s | 30 s |
+| zc on the extracted core (one search, 7 decisions) | 31 s idle, 51 s loaded | 60 s |
+| ripple on the extracted core (9 searches) | 9.4 min idle (4.9 min wall) | 5 min |
+| loop on the extracted core | 3.8 min loaded | 3 min |
+| tester on the extracted core | 2.8 min loaded | 3 min |
 
-The ripple bench runs over its budget because each of its 63 decisions starts
-again from the operating point, so that every decision of one search sees the
-ripple edge at the same place against EN. The whole sign-off run took 14.5
-minutes of wall time and 111 CPU minutes on eight cores.
+The whole sign-off run took 16.4 minutes of wall time and 126 CPU minutes on
+eight cores; `signoff/wigmat_core.toml` took about 1.5 minutes.
 
-The last CI run (`.ci/run` on a clean clone with an empty HOME, eight cores,
-2026-12-22) took 918 s of wall time. It ended SIGNOFF OPEN with the same
-figures as the table above and 38 passing Python tests.
+The last CI run (`.ci/run` on a clean clone with an empty HOME, eight
+cores) is recorded here after it ends.
 
 ## 3 Commands
 
@@ -109,6 +149,27 @@ make loop
 make loop LOAD_R=12.5 LOAD_X=0 FREQ=950e6
 ```
 
+The drawn core is built into `build/` only: the GDS from the Magic scripts
+in `layout/`, the netlist that lvs matches against, and the sign-off's own
+extraction with the parallel units of each device merged for simulation.
+One block can be drawn alone while working on it.
+
+```
+make layout
+make block BLOCK=wigmat_gilbert RUN=build/run-gilbert
+```
+
+Two runs stay outside CI. `make crossings` runs the block benches at the
+crossings of the supply, temperature and process ranges from
+`crossings/wigmat_crossings.toml` and writes `build/crossings.md`, misses
+included. `make png` redraws `doc/layout_core.png` from the built GDS with
+KLayout's Python (`PYTHON_EXE`).
+
+```
+make crossings
+make png
+```
+
 ## 4 Tools
 
 The project needs the following tools, as installed on this machine's image.
@@ -119,6 +180,8 @@ The project needs the following tools, as installed on this machine's image.
 | ngspice 45 with XSPICE and d_cosim (ivlng) | every bench |
 | xschem 3.4 | schematics and netlists |
 | Icarus Verilog 13 | the counter under d_cosim |
+| Magic 8.3 | the core's layout, by script from the kit's device generators |
+| netgen and KLayout | lvs and the second DRC deck, run by signoff; KLayout's Python draws the layout picture |
 | SKY130 (sky130A in PDK_ROOT) | devices, models and kit cells |
 | Python 3.11 with NumPy and pytest | measurements, the loop command and tests |
 
@@ -133,8 +196,11 @@ The repository is laid out as follows.
 |---|---|
 | xschem | one schematic for each block, symbols from `tools/symbol.py` |
 | rtl | the counter in SystemVerilog |
+| layout | the Magic scripts of the core, one for each block |
+| crossings | the configuration of the crossings run, outside CI |
+| tools | symbol writer, merge of extracted device units, layout picture, one-block mismatch variants |
 | benches | ngspice decks, one for each bench, and shared parts under include |
 | wigmat | measurements and the loop command |
 | signoff | the configuration, the locked limits and the pending list |
-| doc | design notes and the design review |
+| doc | design notes, the design review and the layout picture |
 | tests | tests of the measurements and the loop command |

@@ -154,6 +154,22 @@ worst junction is -0.064 V (ss_cold) to -0.120 V (ff_hot), the oxide reaches
 -0.080 V and the oxide 1.933 V at ff_hot. The worst Q rose from 11.2 to 12.1 with the change; the
 cause of that rise was not isolated.
 
+**Reactance range.** The `bank` bench of attempt 1c gives the bank's
+capacitance at 900 MHz from code 0 to code 15 as 0.495 to 2.205 pF at tt,
+0.548 to 2.474 pF at ss_cold and 0.444 to 1.948 pF at ff_hot (schematic).
+Taken as fixed over the band, that is a series reactance of:
+
+| Corner | 850 MHz, code 0 to 15 | 950 MHz, code 0 to 15 |
+|---|---|---|
+| tt | -378 to -85 ohm | -338 to -76 ohm |
+| ss_cold | -342 to -76 ohm | -306 to -68 ohm |
+| ff_hot | -422 to -96 ohm | -377 to -86 ohm |
+
+In the whole sign-off run (extracted core, schematic bank) the loop on
+63+j83 ohm dithers with its upper code at 2 at 950 MHz on ss_cold, ss_hot
+and tt and at 3 to 4 elsewhere, so the load sits a code or more above the
+bottom of the bank everywhere (review case R5).
+
 **Q of 7.7 after a large bit turned on.** The gate step moved the source and
 drain DC by 0.2 to 0.3 V, which took microseconds to recover through bias
 resistors of 200 kohm scale. They are now of 50 kohm scale, and Q at code 8 is
@@ -176,18 +192,58 @@ that a forward-biased junction would conduct.
 capacitor and forced 4 ps steps. A 10 pF MIM in series with an always-on
 100 um nfet damps it, and the steps are back at 25 ps.
 
-## 8 Limiter on the bias cell
+## 8 Limiter on its bias and its real input range
 
-The `limiter` bench feeds the limiter from an ideal 25 uA source and a fixed
-VCM of 1.10 V, so it judges the block alone. A run of the same bench with
-`wigmat_bias` in their place (outside CI, all four corners) gave a swing of
-0.69 to 0.89 V and a gain of 32.0 to 36.0 dB, so the swing misses at ff_hot
-disappear; but the delay spread rose to 3.55 deg at ss_cold, and the
-limiter's current ran from 1.08 mA (ss_cold) to 1.99 mA (ff_hot), because the
-constant-gm reference scales the tails with the resistor. The detector as a
-whole still holds zc_corners within 3.6 deg on the bias cell. Not fixed yet:
-the limiter's tails want a current that tracks its loads less steeply, or a
-delay balance that holds over the bias spread.
+The `limiter` bench drives the core's pin pairs as the coupler does at a
+resistive load of |G| 0.2, 0.4 and 0.6, at 850 and 950 MHz, so both limiters
+run on `wigmat_bias` through the split and see the amplitudes that it
+delivers: 16.2 to 59.7 mV over the corners on the schematic. Since the core
+is drawn, the bench simulates the extracted core.
+
+**Schematic figures** (`signoff sim signoff/wigmat.toml limiter --schematic`,
+each corner): gain 32.6 to 37.3 dB, smallest swing 0.687 V (ff_hot), delay
+spread 1.34 deg (tt), 1.68 deg (ss_cold, over the 1.5 deg row), 1.27 deg
+(ss_hot), 0.63 deg (ff_hot). The delay falls with amplitude at ss_cold and
+rises with it at tt and ss_hot.
+
+**Extracted figures** (`signoff sim signoff/wigmat.toml limiter --corner tt`,
+extracted core, split and dummies as committed): gain 29.2 dB, smallest
+swing 0.45 V (reflected limiter at 16.3 mV, 950 MHz), delay spread 3.77 deg.
+The limiter is now 118 deg late at 850 MHz against 51 deg on the schematic.
+
+**Cause.** Runs of the same deck with groups of the extracted wiring
+capacitors deleted (outside CI, tt, 850 MHz) give the delay at |G| 0.2 as
+117.9 deg with all of them, 94.5 deg without those on the stage inputs (g
+nodes), 97.2 deg without those on the stage outputs (d nodes), 105.5 deg
+without those on the outputs to the Gilbert cell, 108.4 deg without those
+on the tails, and 72.6 deg without any; deleting the junction areas of the
+lvt devices alone gives 100.9 deg. Each stage node carries 20 to 25 fF of
+wiring, about as much as its devices, and each stage's pole falls to near
+the carrier, so the gain at 950 MHz drops by 7 dB and the reflected limiter
+no longer limits at 16 mV. The tail wiring (58 fF on the output stage's
+tail) and the output load make the delay depend on amplitude.
+
+**Attempts on the limiter rows** (tt unless named):
+
+| Attempt | Change | Gain dB | Swing V | Spread deg | Source |
+|---|---|---|---|---|---|
+| A1 | bias MP3/MP4 W 16 to 20 um | - | - | 0.65 (ss_cold only) | schematic |
+| A2 | mirror diode M16 W 5 to 4.4 um | - | - | 2.35 tt, 0.77 ss_cold, 1.86 ss_hot, 1.27 ff_hot | schematic |
+| A3 | first-stage loads L 16.53 to 12 um | - | - | run lost before its figures were read | schematic |
+| E1 | stage 1/2 loads L x0.67, tails x1.6/x1.5; stage 3 load 7 um, tail x0.65 (same current) | 29.5 | 0.43 | 6.35 | extracted |
+| E2 | stage 3 load 3.52 um, tail 262 um (+0.3 mA a limiter) | 29.4 | 0.47 | 2.78 | extracted |
+| E3 | stage 1/2 tails x1.5 (+0.28 mA a limiter) | 32.8 | 0.63 | 6.56 | extracted |
+
+More gain in the early stages makes the output stage limit harder at large
+samples and doubles the spread (E3); more current in the output stage
+halves its share of the spread but leaves the gain short (E2). Closing all
+three rows at once needs both, about 1.2 mA more for the two limiters by
+the tail ratios, which puts the active current near 4.6 mA at tt, on the
+`active_current` limit; or stage nodes with a third of the wiring, which
+means redrawing the limiter with its coupling capacitors and tails beside
+their pairs. The committed sizes are those before E1 to E3;
+`limiter_gain`, `limiter_swing` and `limiter_delay` are pending with their
+extracted figures.
 
 ## 9 Layout of the core
 
@@ -213,11 +269,48 @@ tap (LU.2). A second tap strip runs between the EN bus and the nfet row.
 the core's VSS only through the substrate, which the lvs check refuses. Its
 rail now ends in a via stack on the core's metal5 strap.
 
-**Split outputs loaded unequally.** The extraction puts 60.8 fF on sinc and
-65.2 fF on sref, nearly all inside the split, because the reflected series
-capacitor has SREF on its bottom plate while the incident shunt capacitor
-has SINC on its top plate. By the first-order split, 4.4 fF against the
-355 fF capacitors moves the quadrature by about 0.2 deg. Not changed yet.
+**Split outputs loaded unequally.** The first extraction put 34.6 fF from
+sref to VSS against 30.2 fF from sinc, because the reflected series
+capacitor had SREF on its bottom plate. CR now has SREF on its top plate and
+REF, driven from 25 ohm, on its bottom plate, as CI has SINC on its top
+plate: 30.7 fF against 30.2 fF. A tt run of the split's outputs at |G| 0.2
+(outside CI, extracted) moved the quadrature error from 1.42 to 1.26 deg;
+deleting every wiring capacitor of sinc and sref leaves 0.38 deg, so most of
+what remains comes from the capacitors of the long sinc and sref runs to
+VSS, across which the 1 nH returns' drop at the carrier couples.
+
+**Split trimmed against the reflected limiter's lag.** On the extracted
+core at tt the Gilbert cell's inputs sit 86.2 deg apart at |G| 0.2 and
+89.2 deg at |G| 0.6 (850 MHz): the split's 1.3 deg and 2.5 deg more lag in
+the reflected limiter at 16 mV than at 29 mV. The zero-crossing error was
++5.4 deg at |G| 0.2 and +0.3 deg at |G| 0.6, and `zc_mismatch` read 9.03 deg
+(3 sigma about a mean of 4.8 deg). RR is 22.0 um long against RI's 25.2 um,
+so that the reflected arm leads by about 2 deg more; the errors over the
+four corners then run from -7.6 deg (ss_hot, 950 MHz, |G| 0.6) to +7.1 deg
+(`signoff sim signoff/wigmat.toml zc --samples 0`, extracted). This is a
+trim against a systematic error, not a cure: the cure is the limiter of
+section 8.
+
+**Floating dummy resistors.** The Gilbert cell's four dummy load and filter
+bodies were shorted end to end but tied to nothing, and the extracted core's
+operating point failed (singular matrix) on every zc run. Each dummy now
+joins the VSS strap on its side in metal2.
+
+**Latch read time.** With its larger input pair and the extracted wiring,
+the latch in a tt run near the crossing (outside CI) had DEC at 1.38 V
+1.5 ns after EN and at the rail only 1.9 ns after EN, the instant at which
+the zc search read it. The zc, ripple and core benches read DEC 3.9 ns
+after EN; the counter reads it at the falling edge of EN, 50 ns later.
+
+**Ripple bench stopped at its last time point.** On the extracted core,
+with DEC read 3.9 ns after EN, three of the ripple bench's four corners in
+the whole sign-off run ended one of their decisions with "timestep too
+small" at the stop time, at the bond wire's node vdda_w; moving the stop to
+115 ns moved the failure there and failed all four. A single decision of the
+failing case, run alone from the operating point, did not fail. The bench
+now integrates with Gear, which damps the trapezoidal ringing of the bond
+wires at the ripple edges; all four corners then ran, with a shift of
+0.25 deg (`signoff sim signoff/wigmat.toml ripple`, extracted core).
 
 **Per-width resistor models.** Magic extracts res_high_po as the kit's
 per-width devices (`res_high_po_0p35`, `_1p41`, `_5p73`), whose models read
@@ -235,3 +328,73 @@ widths, junction areas and perimeters and sets nf), and every run uses KLU.
 The sparse solver also ordered the schematic core badly once the split lost
 its wire-load capacitors (9.3 s against 1.1 s with KLU for 10 ns).
 
+
+## 10 Mismatch, one block at a time
+
+`tools/mismatch_blocks.py 850e6 0.2` writes one netlist set for each block
+in which every other block's devices carry mult=1e12, which keeps their
+size and removes their mismatch under the kit's models; each set runs the
+zc bench with 20 samples at tt, 850 MHz, |G| 0.2 (`signoff sim
+build/mismatch/BLOCK/zc.toml zc --corner tt`). These runs use the schematic
+core, because the extracted core is one flat netlist. The sigma is of the
+zero-crossing error over the 20 samples:
+
+| Block with mismatch | Sigma, deg | Range, deg |
+|---|---|---|
+| latch | 0.22 | -5.63 to -4.88 |
+| Gilbert cell and filter | 0.27 | -5.63 to -4.63 |
+| both limiters | 0.90 | -6.88 to -3.38 |
+| split | 0.13 | -5.38 to -5.13 |
+| bias cell and the core's decoupling | 0.47 | -6.13 to -4.38 |
+| root sum of squares | 1.08 | |
+
+The whole sign-off run, with every block's mismatch on the extracted core,
+gives a sigma of 1.25 deg at the same point (3 sigma about a mean of
++2.44 deg: -1.30 to +6.17 deg). The limiters carry most of it, and the bias
+cell's share is the limiters' again, through the two tail currents. The
+mean on the schematic is -5.1 deg here against +2.4 deg extracted, because
+the split's trim (section 9) answers the extracted core's lag; on the
+schematic the limiter-only set reaches -8.02 deg at 3 sigma about its mean.
+
+`zc_mismatch` is met on the extracted core with -7.19 deg at worst (tt,
+950 MHz, |G| 0.2), but its stretch limit of 4 deg is not: the systematic
+part alone is 3 deg or more at |G| 0.2. No size change toward the stretch
+limit was taken. The largest share, the limiters' input pairs, would need
+about four times their gate area to halve their part, which adds to the
+very stage capacitance that section 8 finds too large.
+
+## 11 Crossings
+
+`make crossings` runs the block benches once at the crossings of the
+specification's ranges that the locked corners leave out, from
+`crossings/wigmat_crossings.toml` (outside CI). The cases: ss_cold_high (ss,
+1.89 V, -20 C, slow passives), ff_hot_low (ff, 1.71 V, 85 C, fast passives),
+ff_cold_low (ff, 1.71 V, -20 C, fast passives), and transistors against
+passives at 27 C: ss_rclow_low and ss_rclow_high (ss with low res and cap,
+1.71 and 1.89 V), ff_rchigh_low and ff_rchigh_high (ff with high res and
+cap, 1.71 and 1.89 V). The limiter bench drives the extracted core; the
+Gilbert, latch, bank and start-up benches hold their schematic blocks. The
+table is `build/crossings.md` of the run of 2026-12-22, as written by
+`wigmat/crossings.py`:
+
+| Row | Limit | ss_cold_high | ff_hot_low | ff_cold_low | ss_rclow_low | ss_rclow_high | ff_rchigh_low | ff_rchigh_high | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| limiter_gain | at least 28 dB | 29.4 | 27.2 | 28.2 | 29.8 | 30.8 | 26.3 | 27.4 | missed at ff_hot_low, ff_rchigh_low, ff_rchigh_high |
+| limiter_swing | at least 0.6 V | 0.467 | 0.332 | 0.36 | 0.435 | 0.488 | 0.353 | 0.396 | missed at ss_cold_high, ff_hot_low, ff_cold_low, ss_rclow_low, ss_rclow_high, ff_rchigh_low, ff_rchigh_high |
+| limiter_delay | at most 1.5 deg | 7.45 | 1.34 | 0.967 | 3.49 | 3.6 | 2.1 | 2.12 | missed at ss_cold_high, ss_rclow_low, ss_rclow_high, ff_rchigh_low, ff_rchigh_high |
+| gilbert_slope | at least 4 mV/deg | 7.17 | 5.58 | 5.24 | 5.51 | 5.51 | 7.18 | 7.18 | met |
+| gilbert_headroom | at least 0 V | 0.144 | 0.111 | 0.148 | 0.127 | 0.127 | 0.131 | 0.131 | met |
+| filter_settle | at most 40 ns | 21.7 | 13.9 | 13.3 | 13.3 | 13.3 | 22.3 | 22.3 | met |
+| filter_ripple | at most 0.2 deg | 0.0593 | 0.14 | 0.158 | 0.152 | 0.152 | 0.0557 | 0.0555 | met |
+| latch_offset | -8 to 8 mV | 0.209 | 0.21 | 0.21 | 0.21 | 0.21 | 0.21 | 0.209 | met |
+| bank_q | at least 10 | 20.7 | 17.6 | 26.6 | 15.3 | 23.9 | 18.8 | 27.4 | met |
+| bank_junction | at most 0 V | -0.11 | -0.0786 | -0.0523 | -0.0826 | -0.117 | -0.0716 | -0.124 | met |
+| bank_oxide | at most 1.95 V | 1.93 | 1.75 | 1.74 | 1.74 | 1.93 | 1.75 | 1.93 | met |
+| bias_startup | at most 2 us | 0.851 | 0.853 | 0.891 | 0.885 | 0.849 | 0.85 | 0.845 | met |
+
+Every block but the limiter holds its rows at every crossing. The limiter
+misses there as it does at the locked corners (section 8): its gain falls
+below 28 dB with fast transistors and the spread is worst with slow
+transistors at -20 C (7.45 deg at ss_cold_high, against 7.20 deg at
+ss_cold). No crossing makes a block stop working; ss_cold_high is the worst
+case for the limiter's spread and would be the one to lock.
