@@ -35,14 +35,12 @@ macro. `wigmat_top` adds the counter, the kit buffers and the bank.
 
 ## 2 Results
 
-The figures below come from the whole `signoff run signoff/wigmat.toml` of
-2026-12-22 on this machine, except the ripple row, which comes from `signoff
-sim signoff/wigmat.toml ripple` of the same day: in the whole run three of
-its four corners stopped with "timestep too small" at their last time
-point, and the bench now integrates with Gear (design notes, section 9). The detector core is drawn (design notes,
-section 9), and every bench that instantiates
-`wigmat_core` simulates its extraction: the Source column says which rows
-rest on the extracted core and which on schematics alone. signoff prints
+The figures below come from the whole `signoff run signoff/wigmat.toml` in
+the last CI run of 2026-12-22 on this machine (clean clone), which ended
+SIGNOFF OPEN with every failed row in `signoff/pending`. The detector core is drawn
+(design notes, section 9), and every bench that instantiates `wigmat_core`
+simulates its extraction: the Source column says which rows rest on the
+extracted core and which on schematics alone. signoff prints
 "on the schematic" for every row, because the kit buffer in each bench and
 the bank have no layout. The corners are tt (1.80 V, 27 C), ss_cold (1.71 V,
 -20 C), ss_hot (1.71 V, 85 C) and ff_hot (1.89 V, 85 C), with slow and fast
@@ -105,8 +103,8 @@ Notes on the runs:
   tester run with the supplies up. The carrier runs from t = 0 in that bench
   while VDDD ramps from 0 V, so the figure comes from the unpowered part of
   the ramp, where the bank is not biased; no row judges it.
-- The zc bench reads DEC 3.9 ns after EN and the ripple bench 4.9 ns after
-  EN, because the drawn latch resolves in up to 1.9 ns near the crossing.
+- The zc, ripple and core benches read DEC 3.9 ns after EN, because the
+  drawn latch resolves in up to 1.9 ns near the crossing.
 
 One run of each bench's sign-off deck at tt took the user CPU time below,
 measured with `/usr/bin/time` on the deck that the sign-off wrote. ngspice
@@ -124,16 +122,21 @@ one thread.
 | loop on the extracted core | 3.8 min loaded | 3 min |
 | tester on the extracted core | 2.8 min loaded | 3 min |
 
-The whole sign-off run took 16.4 minutes of wall time and 126 CPU minutes on
-eight cores; `signoff/wigmat_core.toml` took about 1.5 minutes.
+In that CI run the specification check of `signoff/wigmat.toml` took
+16.8 minutes of wall time on eight cores, and `signoff/wigmat_core.toml`
+about 1.5 minutes.
 
 The last CI run (`.ci/run` on a clean clone with an empty HOME, eight
-cores) is recorded here after it ends.
+cores, 2026-12-22) took 1084 s of wall time, within the 40 minutes allowed.
+`signoff/wigmat.toml` ended SIGNOFF OPEN with the figures above,
+`signoff/wigmat_core.toml` ended SIGNOFF PASS, and 58 Python tests passed.
 
 ## 3 Commands
 
 The test command builds every netlist and the counter's model from source,
-runs the whole sign-off and then the Python tests:
+draws and extracts the core, runs both sign-off configurations
+(`signoff/wigmat.toml`, then the drawn core's `signoff/wigmat_core.toml`)
+and then the Python tests:
 
 ```
 make test

@@ -1,7 +1,8 @@
 # WIGMAT design notes
 
 Each design failure met while building the circuit, with its cause and its fix.
-Figures name the run that made them and whether they come from the schematic.
+Figures name the run that made them and whether they come from the schematic
+or the extracted core.
 
 ## 1 Netlisting and benches
 
@@ -201,13 +202,13 @@ delivers: 16.2 to 59.7 mV over the corners on the schematic. Since the core
 is drawn, the bench simulates the extracted core.
 
 **Schematic figures** (`signoff sim signoff/wigmat.toml limiter --schematic`,
-each corner): gain 32.6 to 37.3 dB, smallest swing 0.687 V (ff_hot), delay
+each corner, before the split's trim of section 9): gain 32.6 to 37.3 dB, smallest swing 0.687 V (ff_hot), delay
 spread 1.34 deg (tt), 1.68 deg (ss_cold, over the 1.5 deg row), 1.27 deg
 (ss_hot), 0.63 deg (ff_hot). The delay falls with amplitude at ss_cold and
 rises with it at tt and ss_hot.
 
 **Extracted figures** (`signoff sim signoff/wigmat.toml limiter --corner tt`,
-extracted core, split and dummies as committed): gain 29.2 dB, smallest
+extracted core, before the fixes of section 9): gain 29.2 dB, smallest
 swing 0.45 V (reflected limiter at 16.3 mV, 950 MHz), delay spread 3.77 deg.
 The limiter is now 118 deg late at 850 MHz against 51 deg on the schematic.
 
