@@ -82,9 +82,10 @@ loop: all
 	$(PYTHON) -m wigmat.loop --resistance $(LOAD_R) --reactance $(LOAD_X) --freq $(FREQ)
 
 # Block benches at the crossings of the ranges, outside CI. signoff ends in
-# FAIL when a row misses there, which is recorded in the table, not an error.
+# FAIL (exit 1) when a row misses there, which the table records; an ERROR
+# (exit 2) or a crash still stops the rule.
 crossings: all
-	-signoff run crossings/wigmat_crossings.toml
+	signoff run crossings/wigmat_crossings.toml || [ $$? -eq 1 ]
 	$(PYTHON) -m wigmat.crossings crossings/wigmat_crossings.toml \
 	  build/signoff/wigmat_crossings/spec/values.csv --out build/crossings.md
 

@@ -2,6 +2,9 @@
 # test_crossings.py: crossing table from known figures
 # ============================================================================
 
+import tomllib
+from pathlib import Path
+
 import pytest
 
 from wigmat import crossings
@@ -77,3 +80,18 @@ def test_wrong_header_fails(tmp_path):
     config, table = write(tmp_path, "")
     (tmp_path / "values.csv").write_text("name,corner,figure\ngain,a,30\n")
     assert crossings.main([config, table]) == 1
+
+
+def test_crossing_rows_carry_the_signoff_limits():
+    """The crossings configuration copies its rows; each keeps the limits of
+    the row of that name in the sign-off configuration or its locked file."""
+    root = Path(__file__).parents[1]
+    signoff = {}
+    for name in ("signoff/wigmat.limits.toml", "signoff/wigmat.toml"):
+        for spec in tomllib.loads((root / name).read_text()).get("spec", []):
+            signoff.setdefault(spec["name"], spec)
+    _, rows = crossings.read_rows(root / "crossings" / "wigmat_crossings.toml")
+    for name, spec in rows.items():
+        assert name in signoff, name
+        for bound in ("min", "max"):
+            assert spec.get(bound) == signoff[name].get(bound), (name, bound)
