@@ -191,7 +191,7 @@ The findings are listed in the following table.
        device's source and drain, so it sits at their mean at RF and shares
        a gate step with them. Whole sign-off run: -0.064 V at worst in the
        bank bench and -0.032 V with the 12.5 ohm antenna (schematic bank);
-       -0.06 to -0.19 V in the loop and tester runs with the supplies up.
+       -0.056 to -0.190 V in the loop and tester runs with the supplies up.
      - ``bank_junction``, ``bank_low_r_junction``, ``bank_low_r_oxide``; the
        loop, tester and band benches print their largest junction voltage
    * - R8

@@ -37,12 +37,13 @@ macro. `wigmat_top` adds the counter, the kit buffers and the bank.
 
 The figures below come from the whole `signoff run signoff/wigmat.toml` in
 the last CI run of 2026-12-22 on this machine (clean clone), which ended
-SIGNOFF OPEN with every failed row in `signoff/pending`. The detector core is drawn
-(design notes, section 9), and every bench that instantiates `wigmat_core`
-simulates its extraction: the Source column says which rows rest on the
-extracted core and which on schematics alone. signoff prints
-"on the schematic" for every row, because the kit buffer in each bench and
-the bank have no layout. The corners are tt (1.80 V, 27 C), ss_cold (1.71 V,
+SIGNOFF OPEN with every failed row in `signoff/pending`. The detector core
+is drawn (design notes, section 9), and every bench that instantiates
+`wigmat_core` simulates its extraction: the Source column says which rows
+rest on the extracted core and which on schematics alone. signoff labels
+every row "on the schematic", and its notes name the cells that each bench
+simulates without a layout: the kit buffer everywhere, and the bank, bias,
+Gilbert and latch blocks in their own benches. The corners are tt (1.80 V, 27 C), ss_cold (1.71 V,
 -20 C), ss_hot (1.71 V, 85 C) and ff_hot (1.89 V, 85 C), with slow and fast
 passives at the ss and ff corners. The worst value over the corners is
 given.
@@ -51,8 +52,8 @@ given.
 |---|---|---|---|---|---|
 | Zero-crossing error, 3 sigma of 20 mismatch samples, \|G\| 0.2 | within 8 deg | -7.19 deg | tt, 950 MHz, gamma -0.2 | extracted core | met |
 | Zero-crossing error over corners, \|G\| 0.2 to 0.6 | within 8 deg | -7.63 deg | ss_hot, 950 MHz, gamma 0.6 | extracted core | met |
-| Zero-crossing error, mismatch (stretch) | within 4 deg | -7.19 deg | tt | extracted core | missed |
-| Zero-crossing error, corners (stretch) | within 4 deg | -7.63 deg | ss_hot | extracted core | missed |
+| Zero-crossing error, mismatch (stretch) | within 4 deg | -7.19 deg | tt | extracted core | missed, in pending |
+| Zero-crossing error, corners (stretch) | within 4 deg | -7.63 deg | ss_hot | extracted core | missed, in pending |
 | Shift under 100 mV, 10 MHz supply ripple | 2 deg | 0.25 deg | every corner | extracted core | met |
 | Loop settling from code 0, 63+j83 ohm, typical | 16 periods | 5 | tt | extracted core | met |
 | Loop settling from code 0, every corner | 16 periods | 6 | ff_hot | extracted core | met |
@@ -60,7 +61,7 @@ given.
 | Active current, VDDA plus VDDD | 4.6 mA | 3.44 mA | tt | extracted core | met |
 | Decision flips in one code sweep | exactly 1 | 1 | every corner | extracted core | met |
 | Lowest bank Q over 16 codes | 10 | 12.1 | ss_hot | schematic | met |
-| Lowest bank Q (stretch) | 15 | 12.1 | ss_hot | schematic | missed |
+| Lowest bank Q (stretch) | 15 | 12.1 | ss_hot | schematic | missed, in pending |
 | Largest switch junction forward voltage | 0 V | -0.064 V | ss_cold | schematic | met |
 | Reference within 5 % after the supply ramp | 2 us | 0.85 us | tt | schematic | met |
 | Model against transistors | 2 deg | none | | | pending, not built |
@@ -88,8 +89,8 @@ which ended SIGNOFF PASS on the same day: drc (Magic and KLayout decks), lvs
 four corners on the extracted core (`core_decisions`, none wrong), and the
 planted layout fault, caught by lvs.
 
-The loop bench prints the active current at every corner (extracted core,
-counter at the budget's 0.05 mA): 3.44 mA at tt, 2.61 mA at ss_cold, 3.27 mA
+In the same CI run the loop bench printed the active current at every
+corner (extracted core, counter at the budget's 0.05 mA): 3.44 mA at tt, 2.61 mA at ss_cold, 3.27 mA
 at ss_hot and 4.76 mA at ff_hot. The specification sets the current at tt
 only; the bias cell scales the limiter tails with the resistors, which makes
 ff_hot the highest.
@@ -98,16 +99,19 @@ Notes on the runs:
 
 - The bank, latch and Gilbert benches hold their blocks alone and stay on
   the schematic; the bank is not drawn.
-- The supply-ramp loop run prints a junction figure of +0.37 V at every
-  corner, against -0.06 to -0.19 V in every loop, band, capacitive-load and
-  tester run with the supplies up. The carrier runs from t = 0 in that bench
+- In the same CI run the supply-ramp loop bench printed a junction figure
+  of +0.355 to +0.372 V over the corners, against -0.056 to -0.190 V in
+  every loop, band, capacitive-load and tester run with the supplies up. The carrier runs from t = 0 in that bench
   while VDDD ramps from 0 V, so the figure comes from the unpowered part of
   the ramp, where the bank is not biased; no row judges it.
-- The zc, ripple and core benches read DEC 3.9 ns after EN, because the
-  drawn latch resolves in up to 1.9 ns near the crossing.
+- The zc, ripple and core benches read DEC 3.9 ns after EN, because in a
+  tt run near the crossing, outside CI, the drawn latch took 1.9 ns to
+  reach the rail (design notes, section 9).
 
-One run of each bench's sign-off deck at tt took the user CPU time below,
-measured with `/usr/bin/time` on the deck that the sign-off wrote. ngspice
+One run of each bench's deck at tt took the user CPU time below, measured
+with `/usr/bin/time` on 2026-12-22 on the deck that a whole sign-off run
+wrote before the CI run, from the same sources (the ripple deck after its
+move to Gear integration, from `signoff sim signoff/wigmat.toml ripple`). ngspice
 ran two threads of its own although OMP_NUM_THREADS was 1, so the figures
 hold both; "loaded" runs shared the eight cores with four other ngspice
 runs, "idle" ones had the machine alone. The loop bench is over its 3 min
@@ -123,8 +127,8 @@ one thread.
 | tester on the extracted core | 2.8 min loaded | 3 min |
 
 In that CI run the specification check of `signoff/wigmat.toml` took
-16.8 minutes of wall time on eight cores, and `signoff/wigmat_core.toml`
-about 1.5 minutes.
+16.8 minutes of wall time on eight cores, and the checks of
+`signoff/wigmat_core.toml` 87 s.
 
 The last CI run (`.ci/run` on a clean clone with an empty HOME, eight
 cores, 2026-12-22) took 1084 s of wall time, within the 40 minutes allowed.
