@@ -128,12 +128,12 @@ one thread.
 
 In that CI run the specification check of `signoff/wigmat.toml` took
 16.8 minutes of wall time on eight cores, and the checks of
-`signoff/wigmat_core.toml` 87 s.
+`signoff/wigmat_core.toml` 75 s.
 
 The last CI run (`.ci/run` on a clean clone with an empty HOME, eight
-cores, 2026-12-22) took 1084 s of wall time, within the 40 minutes allowed.
+cores, 2026-12-22) took 1079 s of wall time, within the 40 minutes allowed.
 `signoff/wigmat.toml` ended SIGNOFF OPEN with the figures above,
-`signoff/wigmat_core.toml` ended SIGNOFF PASS, and 58 Python tests passed.
+`signoff/wigmat_core.toml` ended SIGNOFF PASS, and 59 Python tests passed.
 
 ## 3 Commands
 
