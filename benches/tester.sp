@@ -1,45 +1,62 @@
 WIGMAT tester bench
 * ============================================================================
-* tester.sp: one code sweep, decision flips counted
+* tester.sp: code sweep through tester mode, decision flips counted
 * ============================================================================
 
 .param freq=900e6 rload=63 xload=83
 
 .include $ROOT/benches/include/supplies.sp
 .include $ROOT/benches/include/network.sp
+.include $ROOT/benches/include/wigmat_ctrl.sp
 .include $ROOT/build/netlist/wigmat_core.spice
+.include $ROOT/build/netlist/wigmat_top.spice
 
 * ============================================================================
-* EN at 10 MHz; the code steps on each falling edge, from bench sources
-* through the kit buffers that the counter drives in the macro
+* EN, reset and tester pins, each through 50 ohm with 200 ps edges
 * ============================================================================
-ven en_open 0 pulse(0 {vddd} 99.9n 200p 200p 49.8n 100n)
+* EN rises at 10 ns and every 100 ns. TEST is high from the start, so the
+* mode is in force after the falling edges at 60 and 160 ns and CODE_IN is
+* loaded from 260 ns on. CODE_IN moves 20 ns after each falling edge: 0 to
+* 15 one code a period, then the full-scale jumps to 0 and back to 15.
+ven en_open 0 pulse(0 {vddd} 9.9n 200p 200p 49.8n 100n)
 ren en_open EN 50
-vc0 c0_open 0 pulse(0 {vddd} 149.9n 200p 200p 99.8n 200n)
-vc1 c1_open 0 pulse(0 {vddd} 249.9n 200p 200p 199.8n 400n)
-vc2 c2_open 0 pulse(0 {vddd} 449.9n 200p 200p 399.8n 800n)
-vc3 c3_open 0 pulse(0 {vddd} 849.9n 200p 200p 799.8n 1600n)
-rc0 c0_open CODE0 50
-rc1 c1_open CODE1 50
-rc2 c2_open CODE2 50
-rc3 c3_open CODE3 50
+vrst rst_open 0 pwl(0 {vddd} 5n {vddd} 5.2n 0 30n 0 30.2n {vddd})
+rrst rst_open RST_N 50
+vtest test_open 0 {vddd}
+rtest test_open TEST 50
 
-xcore INC INC_RTN REF REF_RTN EN DEC READY VDDA VSS wigmat_core
-xbuf0 CODE0 VSS VSS VDDD VDDD b0 sky130_fd_sc_hd__buf_2
-xbuf1 CODE1 VSS VSS VDDD VDDD b1 sky130_fd_sc_hd__buf_2
-xbuf2 CODE2 VSS VSS VDDD VDDD b2 sky130_fd_sc_hd__buf_2
-xbuf3 CODE3 VSS VSS VDDD VDDD b3 sky130_fd_sc_hd__buf_2
-xbank BANK_A BANK_B b0 b1 b2 b3 VDDD VSS wigmat_bank
-xload DEC VSS VSS VDDD VDDD dec_buf sky130_fd_sc_hd__buf_2
+vcode3 code3_open 0 pwl(0 0 979.9n 0 980.1n {vddd} 1779.9n {vddd} 1780.1n 0 1879.9n 0
++ 1880.1n {vddd})
+vcode2 code2_open 0 pwl(0 0 579.9n 0 580.1n {vddd} 979.9n {vddd} 980.1n 0 1379.9n 0
++ 1380.1n {vddd} 1779.9n {vddd} 1780.1n 0 1879.9n 0 1880.1n {vddd})
+vcode1 code1_open 0 pwl(0 0 379.9n 0 380.1n {vddd} 579.9n {vddd} 580.1n 0 779.9n 0
++ 780.1n {vddd} 979.9n {vddd} 980.1n 0 1179.9n 0 1180.1n {vddd} 1379.9n {vddd} 1380.1n 0
++ 1579.9n 0 1580.1n {vddd} 1779.9n {vddd} 1780.1n 0 1879.9n 0 1880.1n {vddd})
+vcode0 code0_open 0 pwl(0 0 279.9n 0 280.1n {vddd} 379.9n {vddd} 380.1n 0 479.9n 0
++ 480.1n {vddd} 579.9n {vddd} 580.1n 0 679.9n 0 680.1n {vddd} 779.9n {vddd} 780.1n 0
++ 879.9n 0 880.1n {vddd} 979.9n {vddd} 980.1n 0 1079.9n 0 1080.1n {vddd} 1179.9n {vddd}
++ 1180.1n 0 1279.9n 0 1280.1n {vddd} 1379.9n {vddd} 1380.1n 0 1479.9n 0 1480.1n {vddd}
++ 1579.9n {vddd} 1580.1n 0 1679.9n 0 1680.1n {vddd} 1779.9n {vddd} 1780.1n 0 1879.9n 0
++ 1880.1n {vddd})
+rcode3 code3_open CODE_IN3 50
+rcode2 code2_open CODE_IN2 50
+rcode1 code1_open CODE_IN1 50
+rcode0 code0_open CODE_IN0 50
+
+xtop INC INC_RTN REF REF_RTN BANK_A BANK_B EN RST_N TEST CODE_IN3 CODE_IN2 CODE_IN1 CODE_IN0
++ CODE3 CODE2 CODE1 CODE0 DEC_OUT VDDA VDDD VSS wigmat_top
+
+* pad and probe on DEC_OUT
+cdec_out DEC_OUT 0 2p
 
 .control
-save v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(EN) v(DEC)
-set bankpath = xbank
+save v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(EN) v(DEC_OUT)
+set bankpath = xtop.xbank
 .include $ROOT/benches/include/junction_save.sp
-tran 20p 1.65u 0 20p
+tran 20p 2.08u 0 20p
 .include $ROOT/benches/include/junction_measure.sp
 set wr_singlescale
 set wr_vecnames
-wrdata tester.dat v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(EN) v(DEC)
+wrdata tester.dat v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(EN) v(DEC_OUT)
 .endc
 .end

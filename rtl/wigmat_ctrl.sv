@@ -1,5 +1,5 @@
 // ============================================================================
-// wigmat_ctrl.sv: bank code counter stepped by the detector decision
+// wigmat_ctrl.sv: bank code counter and tester mode
 // ============================================================================
 `timescale 1ns / 1ps
 
@@ -8,26 +8,38 @@ module wigmat_ctrl (
     input  logic       RST_N,
     input  logic       READY,
     input  logic       DEC,
-    output logic [3:0] CODE
+    input  logic       TEST,
+    input  logic [3:0] CODE_IN,
+    output logic [3:0] CODE,
+    output logic       DEC_OUT
 );
 
-    // READY comes from the bias cell, asynchronous to EN
+    // READY and TEST are asynchronous to EN. Both pass two falling-edge
+    // flops, so a mode only ever changes on a falling edge.
     logic ready_meta, ready_sync;
+    logic test_meta, test_mode;
 
     always_ff @(negedge EN or negedge RST_N) begin
         if (!RST_N) begin
             ready_meta <= 1'b0;
             ready_sync <= 1'b0;
+            test_meta  <= 1'b0;
+            test_mode  <= 1'b0;
         end else begin
             ready_meta <= READY;
             ready_sync <= ready_meta;
+            test_meta  <= TEST;
+            test_mode  <= test_meta;
         end
     end
 
-    // DEC high means inductive: one code down; low means capacitive: one up
+    // Tester mode loads CODE_IN in place of counting, whatever READY is.
+    // DEC high means inductive: one code down; low means capacitive: one up.
     always_ff @(negedge EN or negedge RST_N) begin
         if (!RST_N)
             CODE <= 4'd0;
+        else if (test_mode)
+            CODE <= CODE_IN;
         else if (!ready_sync)
             CODE <= 4'd0;
         else if (DEC && CODE != 4'd0)
@@ -35,5 +47,8 @@ module wigmat_ctrl (
         else if (!DEC && CODE != 4'd15)
             CODE <= CODE + 4'd1;
     end
+
+    // decision pin quiet outside tester mode
+    assign DEC_OUT = test_mode & DEC;
 
 endmodule

@@ -181,3 +181,49 @@ def test_edge_at_the_end_of_the_record_is_dropped():
     short = {name: values[keep] for name, values in table.items()}
     assert len(loopfig.decision_times(table, HIGH)) == 10
     assert len(loopfig.decision_times(short, HIGH)) == 9
+
+
+# ============================================================================
+# Tester sweep
+# ============================================================================
+
+def write_tester_table(tmp_path, codes, decisions):
+    table = synthetic_loop(codes, 0.3, len(codes))
+    period = np.clip(((table["time"] - 50e-9) // 100e-9).astype(int), 0, len(codes) - 1)
+    table["v(dec_out)"] = HIGH * np.array(decisions)[period]
+    del table["v(xtop.dec)"]
+    path = tmp_path / "tester.dat"
+    names = list(table)
+    np.savetxt(path, np.column_stack([table[name] for name in names]), header=" ".join(names), comments="")
+    return path
+
+
+SWEEP = [0, 0, 0] + list(range(16)) + [0, 15]
+
+
+def test_post_tester_counts_flips_of_the_sweep(tmp_path, capsys):
+    decisions = [1, 1, 1] + [0] * 6 + [1] * 10 + [0, 1]
+    path = write_tester_table(tmp_path, SWEEP, decisions)
+    assert main(["tester", "--table", str(path), "--vddd", "1.8"]) == 0
+    out = capsys.readouterr().out
+    assert "flips = 1" in out
+    assert "dec_5 = 0" in out and "dec_6 = 1" in out
+
+
+def test_post_tester_counts_every_flip(tmp_path, capsys):
+    decisions = [0, 0, 0] + [0, 1] * 8 + [0, 0]
+    path = write_tester_table(tmp_path, SWEEP, decisions)
+    assert main(["tester", "--table", str(path), "--vddd", "1.8"]) == 0
+    assert "flips = 15" in capsys.readouterr().out
+
+
+def test_post_tester_without_sweep_fails(tmp_path):
+    codes = [0, 0, 0] + list(range(15)) + [0, 15]
+    path = write_tester_table(tmp_path, codes, [0] * len(codes))
+    assert main(["tester", "--table", str(path), "--vddd", "1.8"]) == 1
+
+
+def test_post_tester_without_jumps_fails(tmp_path):
+    codes = [0, 0, 0] + list(range(16)) + [15, 15]
+    path = write_tester_table(tmp_path, codes, [0] * len(codes))
+    assert main(["tester", "--table", str(path), "--vddd", "1.8"]) == 1

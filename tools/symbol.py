@@ -20,9 +20,11 @@ PORTS = {
     "wigmat_bias":    (["VDDA", "VSS"], ["IB1", "IB2", "IB3", "VCM", "VBQ", "VBL", "READY"]),
     "wigmat_core":    (["INC", "INC_RTN", "REF", "REF_RTN", "EN"], ["DEC", "READY", "VDDA", "VSS"]),
     "wigmat_bank":    (["B0", "B1", "B2", "B3", "VDDD", "VSS"], ["BANK_A", "BANK_B"]),
-    "wigmat_ctrl":    (["EN", "RST_N", "READY", "DEC"], ["CODE3", "CODE2", "CODE1", "CODE0", "VDDD", "VSS"]),
-    "wigmat_top":     (["INC", "INC_RTN", "REF", "REF_RTN", "EN", "RST_N", "VDDA", "VDDD", "VSS"],
-                       ["BANK_A", "BANK_B", "CODE3", "CODE2", "CODE1", "CODE0"]),
+    "wigmat_ctrl":    (["EN", "RST_N", "READY", "DEC", "TEST", "CODE_IN3", "CODE_IN2", "CODE_IN1", "CODE_IN0"],
+                       ["CODE3", "CODE2", "CODE1", "CODE0", "DEC_OUT", "VDDD", "VSS"]),
+    "wigmat_top":     (["INC", "INC_RTN", "REF", "REF_RTN", "EN", "RST_N", "TEST",
+                        "CODE_IN3", "CODE_IN2", "CODE_IN1", "CODE_IN0", "VDDA", "VDDD", "VSS"],
+                       ["BANK_A", "BANK_B", "CODE3", "CODE2", "CODE1", "CODE0", "DEC_OUT"]),
 }
 
 # subcircuit port order, as the architecture lists it
@@ -34,8 +36,10 @@ ORDER = {
     "wigmat_bias":    "IB1 IB2 IB3 VCM VBQ VBL READY VDDA VSS",
     "wigmat_core":    "INC INC_RTN REF REF_RTN EN DEC READY VDDA VSS",
     "wigmat_bank":    "BANK_A BANK_B B0 B1 B2 B3 VDDD VSS",
-    "wigmat_ctrl":    "EN RST_N READY DEC CODE3 CODE2 CODE1 CODE0 VDDD VSS",
-    "wigmat_top":     "INC INC_RTN REF REF_RTN BANK_A BANK_B EN RST_N CODE3 CODE2 CODE1 CODE0 VDDA VDDD VSS",
+    "wigmat_ctrl":    "EN RST_N READY DEC TEST CODE_IN3 CODE_IN2 CODE_IN1 CODE_IN0 CODE3 CODE2 CODE1 CODE0 DEC_OUT "
+                      "VDDD VSS",
+    "wigmat_top":     "INC INC_RTN REF REF_RTN BANK_A BANK_B EN RST_N TEST CODE_IN3 CODE_IN2 CODE_IN1 CODE_IN0 "
+                      "CODE3 CODE2 CODE1 CODE0 DEC_OUT VDDA VDDD VSS",
 }
 
 PITCH = 20

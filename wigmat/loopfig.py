@@ -22,12 +22,14 @@ def codes_at(table, times, high):
     return code
 
 
-def decisions_at(table, times, high):
+def decisions_at(table, times, high, name=None):
     """Latch decision just before each time (DEC high: inductive)."""
     time = column(table, "time")
-    level = sample(time, column(table, "v(xtop.dec)" if "v(xtop.dec)" in table else "v(dec)"), times)
+    if name is None:
+        name = "v(xtop.dec)" if "v(xtop.dec)" in table else "v(dec)"
+    level = sample(time, column(table, name), times)
     if np.any((level > 0.2 * high) & (level < 0.8 * high)):
-        raise WaveError("DEC sits between the rails at a decision")
+        raise WaveError(f"{name} sits between the rails at a decision")
     return (level > 0.5 * high).astype(int)
 
 

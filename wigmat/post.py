@@ -29,13 +29,20 @@ def loop_figures(table, freq, high, after=0.0):
 
 def tester_figures(table, high):
     edges = loopfig.decision_times(table, high)
-    codes = loopfig.codes_at(table, edges - 1e-9, high)
-    decisions = loopfig.decisions_at(table, edges + 20e-9, high)
-    expected = list(range(16))
-    if list(codes[:16]) != expected:
-        raise WaveError(f"codes at the decisions run {list(codes)}, not 0 to 15")
-    lines = [f"dec_{code} = {decision}" for code, decision in zip(codes[:16], decisions[:16])]
-    lines.append(f"flips = {loopfig.flips(decisions[:16])}")
+    codes = list(loopfig.codes_at(table, edges - 1e-9, high))
+    decisions = loopfig.decisions_at(table, edges + 20e-9, high, "v(dec_out)")
+
+    # the sweep is the first run of codes 0 to 15, then the jumps to 0 and 15
+    sweep = list(range(16))
+    starts = [index for index in range(len(codes) - 15) if codes[index:index + 16] == sweep]
+    if not starts:
+        raise WaveError(f"codes at the decisions run {codes}, with no sweep from 0 to 15")
+    first = starts[0]
+    if codes[first + 16:first + 18] != [0, 15]:
+        raise WaveError(f"codes after the sweep run {codes[first + 16:]}, not 0 then 15")
+    swept = decisions[first:first + 16]
+    lines = [f"dec_{code} = {decision}" for code, decision in zip(sweep, swept)]
+    lines.append(f"flips = {loopfig.flips(swept)}")
     return lines
 
 

@@ -10,8 +10,16 @@
 .include $ROOT/build/netlist/wigmat_core.spice
 .include $ROOT/build/netlist/wigmat_top.spice
 
-xtop INC INC_RTN REF REF_RTN BANK_A BANK_B EN RST_N CODE3 CODE2 CODE1 CODE0
-+ VDDA VDDD VSS wigmat_top
+* tester pins strapped low through the tester's 50 ohm
+vtest test_open 0 0
+rtest test_open TEST 50
+rcode3 test_open CODE_IN3 50
+rcode2 test_open CODE_IN2 50
+rcode1 test_open CODE_IN1 50
+rcode0 test_open CODE_IN0 50
+
+xtop INC INC_RTN REF REF_RTN BANK_A BANK_B EN RST_N TEST CODE_IN3 CODE_IN2 CODE_IN1 CODE_IN0
++ CODE3 CODE2 CODE1 CODE0 DEC_OUT VDDA VDDD VSS wigmat_top
 
 .control
 save v(wave_fwd) v(wave_rev) v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(EN) v(xtop.dec)
