@@ -19,7 +19,7 @@ FREQ     ?= 900e6
 
 DRAWN     = wigmat_split wigmat_limiter wigmat_gilbert wigmat_latch wigmat_bias
 
-.PHONY: all netlists logic layout block loop crossings png test signoff clean
+.PHONY: all netlists logic layout block loop crossings png flow model plots test signoff clean
 
 all: netlists logic layout
 
@@ -73,6 +73,11 @@ block:
 	@test -s $(RUN)/layout/$(BLOCK).gds || { tail -20 $(RUN)/layout/magic.log; echo "no GDS written"; exit 1; }
 
 logic: build/ctrl.vvp
+
+# The counter through the stock OpenROAD flow; rewrites the logic current
+# that the loop benches add to their supply figure.
+flow:
+	bash flow/run.sh --write-current
 
 build/ctrl.vvp: rtl/wigmat_ctrl.sv
 	@mkdir -p build

@@ -7,6 +7,7 @@
 * window, eight periods before the end).
 
 .include $ROOT/benches/include/wigmat_ctrl.sp
+.include $ROOT/benches/include/logic_current.sp
 .include $ROOT/build/netlist/wigmat_core.spice
 .include $ROOT/build/netlist/wigmat_top.spice
 
@@ -29,13 +30,13 @@ set bankpath = xtop.xbank
 tran 20p $&stop_time 0 20p
 .include $ROOT/benches/include/junction_measure.sp
 
-* supply current over the last eight periods; the counter's 0.05 mA is the
-* budget's estimate, since the logic draws nothing under d_cosim
+* Supply current over the last eight periods. The counter draws nothing
+* under d_cosim, so its share is the flow's power estimate at 10 MHz.
 meas tran idd_a avg i(vvdda) from=$&window_start to=$&stop_time
 meas tran idd_d avg i(vvddd) from=$&window_start to=$&stop_time
-let logic_ma = 0.05
-let supply_ma = -(idd_a + idd_d) * 1e3 + logic_ma
-print supply_ma logic_ma
+let supply_ma = -(idd_a + idd_d) * 1e3 + $&logic_ma
+echo supply_ma = $&supply_ma
+echo logic_ma = $&logic_ma
 
 set wr_singlescale
 set wr_vecnames
