@@ -83,6 +83,16 @@ build/ctrl.vvp: rtl/wigmat_ctrl.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $<
 
+# The model over |G| 0.1 to 0.6 and the band, from its block runs at tt,
+# then the datasheet's curves, which also read the last sign-off run.
+model: all
+	signoff sim signoff/wigmat.toml model --corner tt --out build/model
+	$(PYTHON) -m wigmat.model sweep build/model/spec/model/tt/parameters.json --table doc/model_error.csv
+	$(MAKE) plots
+
+plots:
+	$(PYTHON) tools/datasheet_plots.py --signoff build/signoff/wigmat --model doc/model_error.csv --out doc
+
 loop: all
 	$(PYTHON) -m wigmat.loop --resistance $(LOAD_R) --reactance $(LOAD_X) --freq $(FREQ)
 
