@@ -14,13 +14,27 @@ module wigmat_ctrl (
     output logic       DEC_OUT
 );
 
+    // RST_N clears every flop at once but is released through two flops on
+    // the falling edge, so no flop leaves reset close to its clock edge.
+    logic reset_meta, reset_n;
+
+    always_ff @(negedge EN or negedge RST_N) begin
+        if (!RST_N) begin
+            reset_meta <= 1'b0;
+            reset_n    <= 1'b0;
+        end else begin
+            reset_meta <= 1'b1;
+            reset_n    <= reset_meta;
+        end
+    end
+
     // READY and TEST are asynchronous to EN. Both pass two falling-edge
     // flops, so a mode only ever changes on a falling edge.
     logic ready_meta, ready_sync;
     logic test_meta, test_mode;
 
-    always_ff @(negedge EN or negedge RST_N) begin
-        if (!RST_N) begin
+    always_ff @(negedge EN or negedge reset_n) begin
+        if (!reset_n) begin
             ready_meta <= 1'b0;
             ready_sync <= 1'b0;
             test_meta  <= 1'b0;
@@ -35,8 +49,8 @@ module wigmat_ctrl (
 
     // Tester mode loads CODE_IN in place of counting, whatever READY is.
     // DEC high means inductive: one code down; low means capacitive: one up.
-    always_ff @(negedge EN or negedge RST_N) begin
-        if (!RST_N)
+    always_ff @(negedge EN or negedge reset_n) begin
+        if (!reset_n)
             CODE <= 4'd0;
         else if (test_mode)
             CODE <= CODE_IN;

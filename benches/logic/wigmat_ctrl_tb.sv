@@ -9,6 +9,13 @@ module wigmat_ctrl_tb;
     localparam int PERIOD = 100;
     localparam int LIMIT  = 1_000_000;
 
+    // RST_N reaches the other flops at the second falling edge after it
+    // rises, and READY and TEST then pass two more. With READY or TEST held
+    // high, the first count or load is at the fifth falling edge.
+    localparam int RELEASE_EDGES = 2;
+    localparam int SYNC_EDGES    = 2;
+    localparam int RESET_HOLD    = RELEASE_EDGES + SYNC_EDGES;
+
     logic       EN = 1'b0;
     logic       RST_N;
     logic       READY;
@@ -50,6 +57,11 @@ module wigmat_ctrl_tb;
         if (decision)
             return code > 0 ? code - 1 : 0;
         return code < 15 ? code + 1 : 15;
+    endfunction
+
+    // code after counting up from 0, the first edges held
+    function automatic int counted(input int edges, input int held);
+        return edges > held ? edges - held : 0;
     endfunction
 
     // sample after a falling edge
@@ -149,10 +161,9 @@ module wigmat_ctrl_tb;
         #1 check(CODE == 0 && DEC_OUT == 1'b0, "reset_async", seen());
     endtask
 
-    // settling from code 0
+    // READY rises after the fourth falling edge from the release, when the
+    // reset has been let go, so only its own synchroniser holds the count.
     task automatic settle(input int flip, input int offset, input int rate);
-        int code;
-
         restart(flip, rate, 1000 + flip, 1'b0);
         repeat (3) begin
             fall();
@@ -161,19 +172,40 @@ module wigmat_ctrl_tb;
 
         @(negedge EN);
         #(offset) READY = 1'b1;
-        for (int edge_count = 1; edge_count <= flip + 2; edge_count++) begin
+        for (int edge_count = 1; edge_count <= flip + SYNC_EDGES; edge_count++) begin
             fall();
-            code = edge_count > 2 ? edge_count - 2 : 0;
-            expect_code(code, edge_count <= 2 ? "ready_hold" : "settle");
+            expect_code(counted(edge_count, SYNC_EDGES), edge_count <= SYNC_EDGES ? "ready_hold" : "settle");
         end
         dither(40);
     endtask
 
+    // READY rising during the release waits for the reset
+    task automatic ready_in_release();
+        int held;
+
+        for (int rise = 0; rise <= RELEASE_EDGES + 1; rise++) begin
+            restart(rise + 3, 0, 500 + rise, 1'b0);
+            repeat (rise) begin
+                fall();
+                expect_code(0, "reset_hold");
+            end
+
+            #20 READY = 1'b1;
+            held = (rise > RELEASE_EDGES ? rise : RELEASE_EDGES) + SYNC_EDGES;
+            for (int edge_count = rise + 1; edge_count <= held + load.flip; edge_count++) begin
+                fall();
+                expect_code(counted(edge_count, held), edge_count <= RESET_HOLD ? "reset_hold"
+                            : edge_count <= held ? "ready_hold" : "settle");
+            end
+            dither(4);
+        end
+    endtask
+
     task automatic saturation();
         restart(16, 0, 1, 1'b1);
-        for (int edge_count = 1; edge_count <= 17; edge_count++) begin
+        for (int edge_count = 1; edge_count <= 15 + RESET_HOLD; edge_count++) begin
             fall();
-            expect_code(edge_count > 2 ? edge_count - 2 : 0, "settle");
+            expect_code(counted(edge_count, RESET_HOLD), "settle");
         end
         repeat (20) begin
             fall();
@@ -211,9 +243,9 @@ module wigmat_ctrl_tb;
 
         @(negedge EN);
         #99 READY = 1'b1;
-        for (int edge_count = 1; edge_count <= 5; edge_count++) begin
+        for (int edge_count = 1; edge_count <= SYNC_EDGES + 3; edge_count++) begin
             fall();
-            expect_code(edge_count > 2 ? edge_count - 2 : 0, "ready_hold");
+            expect_code(counted(edge_count, SYNC_EDGES), "ready_hold");
         end
     endtask
 
@@ -223,9 +255,42 @@ module wigmat_ctrl_tb;
         #20 RST_N = 1'b0;
         #1 check(CODE == 0 && DEC_OUT == 1'b0, "reset_async", seen());
         #4 RST_N = 1'b1;
-        for (int edge_count = 1; edge_count <= 4; edge_count++) begin
+        for (int edge_count = 1; edge_count <= RESET_HOLD + 2; edge_count++) begin
             fall();
-            expect_code(edge_count > 2 ? edge_count - 2 : 0, "reset_hold");
+            expect_code(counted(edge_count, RESET_HOLD), "reset_hold");
+        end
+    endtask
+
+    // A release before a falling edge is taken at that edge and one after it
+    // at the next. A release at the edge itself races the clock, so either
+    // is accepted, but the code must stay 0 until one of them lets go.
+    task automatic release_near_edge(input realtime offset);
+        bit early = offset <= 0;
+        bit late  = offset >= 0;
+
+        // reset in the low phase
+        load.flip = 16;
+        @(negedge EN);
+        #30 RST_N = 1'b0;
+        READY = 1'b1;
+        TEST  = 1'b0;
+        #1 check(CODE == 0 && DEC_OUT == 1'b0, "reset_async", seen());
+        fall();
+        check(CODE == 0 && DEC_OUT == 1'b0, "reset_hold", seen());
+
+        // release offset from the next falling edge
+        @(posedge EN);
+        fork
+            #(PERIOD / 2 + offset) RST_N = 1'b1;
+        join_none
+
+        for (int edge_count = 0; edge_count <= RESET_HOLD + 2; edge_count++) begin
+            fall();
+            early &= CODE == counted(edge_count + 1, RESET_HOLD);
+            late  &= CODE == counted(edge_count, RESET_HOLD);
+            check(!$isunknown(CODE) && !$isunknown(DEC_OUT) && (early || late) && DEC_OUT == 1'b0,
+                  "release_near_edge",
+                  $sformatf("%s, %0d edges after a release %.3f ns from the edge", seen(), edge_count, offset));
         end
     endtask
 
@@ -255,7 +320,7 @@ module wigmat_ctrl_tb;
         int last;
 
         restart(8, 500, 77, 1'b1);
-        fall(10);
+        fall(RESET_HOLD + load.flip);
         expect_code(load.flip, "settle");
         dither(6);
         #20 CODE_IN = 4'd12;
@@ -343,9 +408,9 @@ module wigmat_ctrl_tb;
         check(CODE == 0 && DEC_OUT == 1'b0, "test_reset", seen());
         @(posedge EN);
         #17 RST_N = 1'b1;
-        for (int edge_count = 1; edge_count <= 6; edge_count++) begin
+        for (int edge_count = 1; edge_count <= RESET_HOLD + 4; edge_count++) begin
             fall();
-            expect_code(edge_count > 2 ? edge_count - 2 : 0, "test_reset");
+            expect_code(counted(edge_count, RESET_HOLD), "test_reset");
             mid_period(1'b0, "test_reset");
         end
 
@@ -354,11 +419,18 @@ module wigmat_ctrl_tb;
         #20 RST_N = 1'b0;
         #1 check(CODE == 0 && DEC_OUT == 1'b0, "test_reset", seen());
         #9 RST_N = 1'b1;
-        fall();
-        check(CODE == 0 && DEC_OUT == 1'b0, "test_reset", seen());
-        mid_period(1'b0, "test_reset");
+
+        // Every call is inductive from here, so DEC is high and DEC_OUT
+        // shows exactly when tester mode returns.
+        load.flip = -1;
+        for (int edge_count = 1; edge_count < RESET_HOLD; edge_count++) begin
+            fall();
+            check(CODE == 0 && DEC_OUT == 1'b0, "test_reset", seen());
+            mid_period(1'b0, "test_reset");
+        end
         fall();
         check(CODE == 0 && DEC_OUT == DEC, "test_reset", seen());
+        check(DEC == 1'b1, "test_reset", $sformatf("%s, DEC should be high", seen()));
         fall();
         expect_code(11, "test_reset");
 
@@ -374,7 +446,7 @@ module wigmat_ctrl_tb;
     task automatic test_without_ready();
         restart(8, 500, 91, 1'b0);
         CODE_IN = 4'd5;
-        fall(2);
+        fall(RELEASE_EDGES);
         @(posedge EN);
         #30 TEST = 1'b1;
         #1 check(CODE == 0 && DEC_OUT == 1'b0, "test_mid_period", seen());
@@ -401,16 +473,20 @@ module wigmat_ctrl_tb;
     // Run
     // ========================================================================
 
-    int offsets[16] = '{1, 99, 49, 51, 25, 75, 2, 98, 10, 90, 33, 66, 5, 95, 45, 55};
+    int      offsets[16] = '{1, 99, 49, 51, 25, 75, 2, 98, 10, 90, 33, 66, 5, 95, 45, 55};
+    realtime near[7]     = '{-1.0, -0.25, -0.001, 0.0, 0.001, 0.25, 1.0};
 
     initial begin
         $timeformat(-9, 0, " ns", 0);
         power_up();
         for (int flip = 0; flip < 16; flip++)
             settle(flip, offsets[flip], 100 + 50 * flip);
+        ready_in_release();
         saturation();
         ready_drop();
         reset_pulse();
+        foreach (near[index])
+            release_near_edge(near[index]);
         tester();
         test_glitch();
         test_reset();

@@ -51,8 +51,10 @@ set_input_delay {*}$outside -clock_fall -min 10.0 [get_ports {CODE_IN[*]}]
 set asynchronous [get_ports {READY TEST RST_N}]
 set_input_delay {*}$outside 0.0 $asynchronous
 
-# Bound the wire to the first synchroniser flop and to the reset pins, so that
-# the resolution time of the synchronisers is not spent on the way in.
+# Bound the wire to the first flop of each synchroniser, so that their
+# resolution time is not spent on the way in. RST_N reaches only the clear
+# pins of reset_meta and reset_n. The reset_n flop is clocked on the falling
+# edge, so its release of the other flops is timed as recovery and removal.
 set_max_delay 5.0 -ignore_clock_latency -from $asynchronous
 set_false_path -hold -from $asynchronous
 
