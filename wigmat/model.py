@@ -40,7 +40,7 @@ CONDITIONS = [(freq, gamma) for freq in BAND for gamma in (-0.6, -0.2, 0.2, 0.6)
 
 SWEEP_GAMMAS = (0.1, 0.15, 0.2, 0.35, 0.6)
 FIRST = 60e-9
-SEGMENT = 30e-9
+SEGMENT = 45e-9
 OFFSET = 6.0
 SIGNS = (-1, 1, 1, -1, -1, 1, 1, -1, -1, 1)
 
@@ -82,9 +82,11 @@ class Parameters:
         share = (freq - BAND[0]) / (BAND[1] - BAND[0])
         return low + share * (high - low)
 
-    def delay(self, freq, incident, reflected):
+    def delay(self, freq, side, reflected):
+        # each side's own run: the limiters pull each other by a few tenths
+        # of a degree, differently at the two nulls
         def at_edge(edge):
-            table = self.detector[f"{int(edge)} +1"]
+            table = self.detector[f"{int(edge)} {side:+d}"]
             lag_ref = np.interp(reflected, table["amplitude_ref_v"], table["delay_ref_deg"])
             return wrap(lag_ref - table["delay_inc_deg"])
         return self._between_edges(freq, at_edge)
@@ -107,9 +109,9 @@ class Parameters:
 def error_terms(parameters, gamma, freq):
     """Each term of the zero-crossing error in degrees, and their sum."""
     side = 1 if gamma >= 0 else -1
-    incident, reflected = parameters.amplitudes(freq, gamma)
+    reflected = parameters.amplitudes(freq, gamma)[1]
     split = parameters.split(freq)
-    delay = parameters.delay(freq, incident, reflected)
+    delay = parameters.delay(freq, side, reflected)
     gilbert = parameters.null(freq, side, reflected)
     slope = parameters.slope(freq, side, reflected)
     latch = -parameters.latch_offset_mv / slope
