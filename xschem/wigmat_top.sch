@@ -76,7 +76,7 @@ C {lab_pin.sym} 800 -410 0 0 {name=l32 lab=b2}
 C {lab_pin.sym} 800 -390 0 0 {name=l33 lab=b3}
 C {lab_pin.sym} 800 -370 0 0 {name=l34 lab=VDDD}
 C {lab_pin.sym} 800 -350 0 0 {name=l35 lab=VSS}
-C {sky130_stdcells/buf_2.sym} 500 -180 0 0 {name=xbufdec VGND=VSS VNB=VSS VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/buf_8.sym} 500 -180 0 0 {name=xbufdec VGND=VSS VNB=VSS VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 460 -180 0 0 {name=l200 lab=dec_out_logic}
 C {lab_pin.sym} 540 -180 0 1 {name=l201 lab=DEC_OUT}
-T {DEC_OUT leaves through a kit buffer, low outside tester mode} 450 -140 0 0 0.2 0.2 {}
+T {DEC_OUT leaves through a kit buffer, low outside tester mode. buf_8: a buf_2 took 20 ns to lift 2 pF of pad and probe at ss_cold} 450 -140 0 0 0.2 0.2 {}
