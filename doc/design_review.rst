@@ -9,7 +9,8 @@ The plan was reviewed before any design work by reviewers who had only the
 requirements and the plan. Each finding below is a concrete failing case worked
 by hand, the fix that the plan took, and the bench or row of
 ``signoff/wigmat.toml`` that covers it. A second review of the plan added the
-cases R1 to R4, and a review of the first whole circuit added R5 to R9. Rows
+cases R1 to R4, a review of the first whole circuit added R5 to R9, and a
+review of the tester mode, the logic's flow and the model added R10 to R12. Rows
 that are not met yet stand in ``signoff/pending``.
 
 2 Findings
@@ -118,7 +119,9 @@ The findings are listed in the following table.
    * - DR15
      - The logic draws no current under d_cosim, so supply_ma leaves it out.
      - minor
-     - The counter's 0.05 mA budget is added and named in the bench.
+     - The counter's current from the stock flow's power report at 10 MHz
+       (``benches/include/logic_current.sp``, written by ``make flow``) is
+       added and named in the bench.
      - ``active_current``
    * - DR16
      - junction_fwd_v is negative when every junction is reverse-biased.
@@ -216,4 +219,31 @@ The findings are listed in the following table.
        the README's results: 3.44 mA at tt and 4.76 mA at ff_hot on the
        extracted core.
      - ``active_current``; the loop bench's supply_ma at every corner
+   * - R10
+     - RST_N released 0.5 ns before a falling edge of EN: it was wired to
+       every flop's clear, so the counter and its synchronisers could leave
+       reset on the edge and go metastable.
+     - serious
+     - Asynchronous assertion, release through two falling-edge flops.
+     - ``logic_bench`` (release at -1 to +1 ns of an edge), the flow's
+       recovery and removal checks
+   * - R11
+     - Tester mode with TEST raised 10 ns before a falling edge: a TEST read
+       straight into the counter could load CODE_IN in the middle of a
+       period that had already counted.
+     - moderate
+     - TEST passes two falling-edge flops, so the mode changes only on a
+       falling edge; CODE_IN must be stable 10 ns either side of the edge.
+     - ``logic_bench`` (TEST changed in the middle of a period),
+       ``tester_flips``
+   * - R12
+     - Model from the schematic blocks: the drawn limiters lag nearly
+       70 deg more than their schematics at 850 MHz, and the Gilbert cell's
+       null moves 4 to 5 deg between |G| 0.2 and 0.6, so a model fed from the
+       schematic blocks or from one amplitude misses the extracted core by
+       more than 2 deg.
+     - serious
+     - Every block measured inside the extracted core at the nets between
+       the blocks, the Gilbert cell's null and slope at five amplitudes.
+     - ``model_agreement``
 

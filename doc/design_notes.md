@@ -399,3 +399,124 @@ below 28 dB with fast transistors and the spread is worst with slow
 transistors at -20 C (7.45 deg at ss_cold_high, against 7.20 deg at
 ss_cold). No crossing makes a block stop working; ss_cold_high is the worst
 case for the limiter's spread and would be the one to lock.
+
+## 12 Tester mode and the counter's reset
+
+Tester mode adds TEST, CODE_IN[3:0] and DEC_OUT to `wigmat_ctrl`. TEST
+passes two falling-edge flops like READY, so the mode changes only on a
+falling edge of EN. In the mode the counter loads CODE_IN on each falling
+edge in place of counting, whatever READY is, and DEC_OUT is the decision
+gated by the mode, so the pin stays quiet in normal operation. It leaves
+the macro through a kit buffer on VDDD.
+
+**Reset release.** The first flow run timed RST_N straight into every flop,
+so a release near a falling edge of EN could leave the counter and its
+synchronisers metastable. RST_N now clears every flop at once but is
+released through two falling-edge flops (`reset_meta`, `reset_n`). The
+logic bench releases it at -1 to +1 ns of a falling edge and finds known
+outputs and code 0 until the synchroniser lets go. The loop holds code 0
+for two more periods after reset, and the tester bench's sweep starts at
+460 ns in place of 260 ns.
+
+**DEC_OUT too slow.** The first CI run with tester mode stopped the tester
+bench at ss_cold: DEC_OUT, through a buf_2 into the bench's 2 pF of pad and
+probe, stood at 0.26 V 5 ns and 1.32 V 20 ns after the rising edge where the
+decision rose. The pin now leaves through a buf_8, and a run of the tester
+bench at ss_cold outside CI counted one flip, with DEC_OUT settled at the
+read 20 ns after each rising edge.
+
+**Icarus and `$isunknown`.** In Icarus 13, `!$isunknown({CODE, DEC_OUT})`
+returned 0 for fully known values, which gave 1101 false failures in the
+first reset test. The bench tests CODE and DEC_OUT one at a time.
+
+## 13 The logic's bench and flow
+
+The logic bench (`benches/logic/`, `python3 -m wigmat.logic`) runs the
+counter in Icarus against a model of the detector and bank whose decision
+is the sign of the reactance left at the present code, with a flip code for
+each case and decisions that flip at random, at a seeded rate, at the flip
+code itself. It counts every failed check, among them settling and
+dithering for every flip code from 0 to 15, saturation, the READY hold,
+the asynchronous reset, the reset release near an edge, tester mode (freeze,
+load, DEC_OUT, entry and exit on a falling edge, TEST changed in the middle
+of a period, a reset during the mode) and unknown or floating outputs at
+every edge after reset. The run of the bench after the reset change made
+5510 checks with no failure. Eighteen hand-made RTL faults (an unsynchronised TEST, a
+one-flop synchroniser, a synchronous reset, a counter on the rising edge
+and others) were each run once outside CI, and every one gave failures.
+
+The flow (`flow/run.sh`) takes the counter through the stock OpenROAD flow
+on sky130hd with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
+libraries and a 5 % derate, then times the final layout one corner at a
+time with the kit's RC rules and reports the power at 10 MHz at tt. Two
+of the flow's defaults needed settings:
+
+- The stock Makefile handed the SDC's period of 100 (ns) to ABC as
+  picoseconds. `ABC_CLOCK_PERIOD_IN_PS` is set to 100000.
+- `buffer_ports` picked the delay cell `clkdlybuf4s15_1` for every port
+  buffer, which cost CODE 0.54 ns of its 2 ns budget. The port buffers are
+  `buf_2`.
+
+The router's DRC report and the antenna log are empty when there is no
+violation, so `wigmat/flow.py` reads the router's last violation count and
+its own `check_antennas` run instead of an empty file.
+
+## 14 The error-and-noise model
+
+`wigmat/model.py` writes the zero-crossing error as the sum of the split's
+departure from quadrature, the difference of the two limiters' lags at
+their input amplitudes, the Gilbert cell's null referred to its own inputs
+and the latch offset over the Gilbert cell's slope, with the decision noise
+from `.noise` at the filter output over the same slope. The `model` bench
+runs every block inside the extracted core and reads it at the nets
+between the blocks (sinc, sref, the limiter outputs and the filter output),
+because the extracted core is one flat netlist and the blocks drawn in it
+differ from their schematics by several degrees (section 8). The latch,
+which cannot be driven alone inside the core, is the schematic cell with
+the filter's output impedance in front. The bench then runs the zc bench's
+own search at the eight `zc_corners` conditions and prints `agree_deg`.
+
+**Null moving with amplitude.** The first cut measured the Gilbert cell's
+null at |G| 0.4 alone and missed the transistors by 4.5 deg at tt
+(`agree_deg` 4.48). Runs at 850 MHz, tt, put the null at 93.2 deg at |G| 0.2
+and 89.9 deg at |G| 0.6: the reflected limiter does not limit fully at
+small samples, and the switching quad then moves its null. The detector
+sweep now holds each of five reflected amplitudes (|G| 0.1 to 0.6) for two
+segments at -6 and +6 deg, which gives the null and slope at each amplitude,
+and both limiters' lags in the same run.
+
+**Segments too short.** With 30 ns segments the model gave 8.9 deg at
+ss_hot, 950 MHz, gamma -0.6, against 7.1 deg on the transistors. A run
+holding |G| 0.6 through every segment showed the null moving by 1 deg
+between segments that follow a step up and a step down, because the filter
+had not settled at the slow corner. At 45 ns the alternation was 0.08 deg
+and at 60 ns 0.03 deg; the sweep uses 45 ns. The two sides' runs also gave
+limiter lags 0.6 deg apart at ss_hot, because the limiters pull each other
+differently at the two nulls, so each side takes its own lags.
+
+With both changes, one run of the model bench at ss_hot outside CI gave
+`agree_deg` 0.28 and a model error of -7.71 deg (transistors -7.63 deg) at
+950 MHz, gamma 0.6. It took 3.9 min of CPU, of which the eight searches
+took about 2.5 min.
+
+The noise figure is an estimate: `.noise` runs with the core at its
+operating point and no carrier, so the quad is balanced rather than
+switching. It gives 0.26 mV rms at the filter output, about 0.04 deg over
+the slope, small against every other term.
+
+## 15 Planted faults
+
+Four faults are planted by `signoff/wigmat.toml`, each a patch applied to a
+copy of the project:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| counter_wraps | the counter's upper bound is left out, so code 15 wraps to 0 | `logic_bench` |
+| bank_small_bootstrap | bit 3's p-well bootstrap capacitors are copied from bit 0 without rescaling | `bank_junction` (+0.012 V at ss_cold in a run of the faulted bank outside CI) |
+| split_short_shunt | RR entered as 12.0 um in place of 22.0 um in the schematic and the layout | `model_error`: the split leaves quadrature by 12.4 deg at 850 MHz, tt, and the model predicts 14.5 deg (outside CI) |
+| split_missing_via | one via of RR's return is missing in the split's layout | the sign-off's extraction, which stops on the mismatch |
+
+The layout fault cannot reach a bench, because `signoff extract` stops on
+the mismatch before any netlist is written, so its entry runs the
+extraction itself and expects the mismatch message. The same fault is
+caught by lvs in `signoff/wigmat_core.toml`.
