@@ -234,6 +234,7 @@ tail) and the output load make the delay depend on amplitude.
 | E1 | stage 1/2 loads L x0.67, tails x1.6/x1.5; stage 3 load 7 um, tail x0.65 (same current) | 29.5 | 0.43 | 6.35 | extracted |
 | E2 | stage 3 load 3.52 um, tail 262 um (+0.3 mA a limiter) | 29.4 | 0.47 | 2.78 | extracted |
 | E3 | stage 1/2 tails x1.5 (+0.28 mA a limiter) | 32.8 | 0.63 | 6.56 | extracted |
+| E4 | layout only: each tail under its own pair row, loads standing on their rows | 26.77 ss_hot | 0.369 ff_hot | 6.85 ss_cold | extracted |
 
 More gain in the early stages makes the output stage limit harder at large
 samples and doubles the spread (E3); more current in the output stage
@@ -245,6 +246,57 @@ means redrawing the limiter with its coupling capacitors and tails beside
 their pairs. The committed sizes are those before E1 to E3;
 `limiter_gain`, `limiter_swing` and `limiter_delay` are pending with their
 extracted figures.
+
+**Redraw of the limiter (E4).** Each stage's tail is drawn as two mirrored
+halves between dummies directly under its own pair row, with the IBIAS diode
+in the middle of the stage 2 group, and each load pair stands on top of its
+row instead of hanging from the VDDA rail. Sizes and the schematic are
+unchanged. The tails of stages 1 and 3 now mirror a diode about 50 um away
+instead of sharing a common centroid with it. Figures are from
+`signoff sim signoff/wigmat.toml limiter --corner ss_hot`, `--corner ff_hot`
+and `--corner ss_cold` on the extracted core (before: 26.67 dB, 0.366 V and
+7.20 deg).
+
+| Corner | Gain dB | Swing V | Spread deg |
+|---|---|---|---|
+| ss_hot | 26.77 | 0.377 | 5.09 |
+| ff_hot | 28.06 | 0.369 | 1.32 |
+| ss_cold | 28.34 | 0.418 | 6.85 |
+
+The wiring capacitance of the incident limiter's nets, summed over every
+extracted capacitor on the net in build/extracted/wigmat_core.spice, is
+given below. The reflected limiter is the same to within 0.1 fF.
+
+| Net | Before fF | E4 fF |
+|---|---|---|
+| g1p, g1n | 24.6, 24.2 | 24.7, 24.2 |
+| g2p, g2n | 25.2, 25.3 | 25.3, 25.1 |
+| g3p, g3n | 26.9, 27.1 | 26.9, 26.8 |
+| d1p, d1n | 21.7, 21.7 | 21.6, 21.6 |
+| d2p, d2n | 23.7, 23.8 | 23.5, 23.6 |
+| tail1, tail2, tail3 | 34.4, 37.1, 57.8 | 21.4, 25.6, 47.2 |
+| ainc, ainc_b | 85.8, 84.5 | 84.7, 83.4 |
+
+The tails lost their long buses, but the stage nodes kept their wiring,
+because it does not lie in the routing between blocks. In an extraction of
+the limiter cell alone (Magic, outside CI), g2p carries 9.8 fF to d1p
+between the MIM capacitor's plates outside its modelled area, which is in
+parallel with the coupling capacitor, and 10.4 fF to VSS. About a quarter of
+the latter is the capacitor's metal3 bottom plate, a quarter the gate poly
+of the generated devices and the rest the metal1 gate bars and the metal2
+gate bus of the row. A d node carries the same 9.8 fF of fringe, 4.0 to 4.7
+fF to its tail and 2.3 fF to its own stage's gate through the drain and
+source strips of the generated cells, and about 4 fF to VSS. Cutting the
+wiring to a third is therefore out of reach of placement and routing. It
+would need fewer gate and strip edges (wider fingers) or a capacitor with a
+smaller bottom-plate parasitic, which are schematic changes, or the extra
+current of E2 and E3. E4 closes none of the three rows.
+
+**One-sided gate contacts.** A pair row drawn with gate contacts on one side
+only, to halve the gate poly, failed DRC with 124 metal1 errors. The kit's
+generator alternates top and bottom gate contacts whenever the gate length is
+below 0.26 um, whatever topc and botc are set to. The rows keep their
+contacts and bars on both sides.
 
 ## 9 Layout of the core
 
