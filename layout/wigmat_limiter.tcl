@@ -262,12 +262,11 @@ proc limiter::pair_row {stage x_start} {
 }
 
 # ----------------------------------------------------------------------------
-# Tail of one stage, under its pair row
+# Tail mirror row
 # ----------------------------------------------------------------------------
-# Order: dummy, half tail, the IBIAS diode for stage 2 only, the mirrored
-# half, dummy. The group is centred on x_centre and kept left of x_limit.
-# Returns the placed devices and the group's edges.
-proc limiter::tail_place {stage x_centre x_limit} {
+# Order: dummy, M15, M10, M5 halves, the IBIAS diode in the middle, then the
+# mirror image. Returns the TAIL bus heights and the IBIAS bus height.
+proc limiter::tail_row {x_centre} {
     variable tail_w
     variable tail_nf
     variable tail_l
@@ -275,16 +274,21 @@ proc limiter::tail_place {stage x_centre x_limit} {
     variable tail_bottom
     variable ring_gap
     variable inset
+    variable rail
+    variable diff_inset
+    variable open_inset
+    variable pad_near
+    variable pad_far
 
-    set k [expr {$stage - 1}]
-    set nf [lindex $tail_nf $k]
-    set finger [snap [expr {[lindex $tail_w $k] / $nf}]]
-    set half [list $stage $finger [expr {$nf / 2}]]
-    set middle {}
-    if {$stage == 2} { set middle [list [list diode $mirror_w 1]] }
-    set order [concat [list [list dummy $finger 2] $half] $middle \
-        [list $half [list dummy $finger 2]]]
-    set last [expr {[llength $order] - 1}]
+    set half {}
+    foreach stage {3 2 1} {
+        set k [expr {$stage - 1}]
+        set nf [lindex $tail_nf $k]
+        lappend half [list $stage [snap [expr {[lindex $tail_w $k] / $nf}]] [expr {$nf / 2}]]
+    }
+    set outer [lindex $half 0 1]
+    set order [concat [list [list dummy $outer 2]] $half [list [list diode $mirror_w 1]] \
+        [lreverse $half] [list [list dummy $outer 2]]]
 
     # widths are known only after placing, so place at 0 and shift
     set x 0
@@ -292,16 +296,13 @@ proc limiter::tail_place {stage x_centre x_limit} {
     set i 0
     foreach item $order {
         lassign $item role w nf
-        set name tail${stage}_m$i
-        set bb [device $name sky130_fd_pr__nfet_01v8 $x [expr {$tail_bottom - $inset}] \
+        set bb [device tail_m$i sky130_fd_pr__nfet_01v8 $x [expr {$tail_bottom - $inset}] \
             w $w l $tail_l nf $nf guard 1 botc 0]
-        lappend placed [list $role $nf $bb [expr {2 * $i > $last}] $name]
+        lappend placed [list $role $nf $bb [expr {$i > 4}] tail_m$i]
         set x [expr {[lindex $bb 2] - 2 * $inset + $ring_gap}]
         incr i
     }
-    set x0 [lindex $placed 0 2 0]
-    set x1 [lindex $placed end 2 2]
-    set shift [snap [expr {min($x_centre - ($x1 + $x0) / 2.0, $x_limit - $x1)}]]
+    set shift [snap [expr {$x_centre - ([lindex $placed end 2 2] + [lindex $placed 0 2 0]) / 2.0}]]
     set moved {}
     foreach item $placed {
         lassign $item role nf bb mirrored name
@@ -312,32 +313,21 @@ proc limiter::tail_place {stage x_centre x_limit} {
             [expr {[lindex $bb 2] + $shift}] [lindex $bb 3]]
         lappend moved [list $role $nf $bb $mirrored]
     }
-    for {set i 0} {$i < $last} {incr i} {
-        join_rings [lindex $moved $i 2] [lindex $moved [expr {$i + 1}] 2]
+    set placed $moved
+    for {set i 0} {$i < 8} {incr i} {
+        join_rings [lindex $placed $i 2] [lindex $placed [expr {$i + 1}] 2]
     }
 
     set ring_top 0
-    foreach item $moved {
+    foreach item $placed {
         set ring_top [expr {max($ring_top, [lindex $item 2 3] - $inset)}]
     }
-    return [dict create placed $moved x0 [expr {$x0 + $shift}] x1 [expr {$x1 + $shift}] \
-        ring_top $ring_top]
-}
-
-# Sources drop to the VSS rail, drains meet on the TAIL bus at tail_y and
-# every gate bar rises to the IBIAS bus at bias_y.
-proc limiter::tail_wire {group tail_y bias_y} {
-    variable rail
-    variable diff_inset
-    variable tail_bottom
-    variable inset
-    variable open_inset
-    variable pad_near
-    variable pad_far
-    variable bus_w
-
+    set bias_y [expr {$ring_top + 0.5}]
     set diff_bottom [expr {$tail_bottom - $inset + $open_inset}]
-    foreach item [dict get $group placed] {
+    set tail_y [dict create 1 [expr {$diff_bottom + 1.0}] 2 [expr {$diff_bottom + 2.0}] \
+        3 [expr {$diff_bottom + 3.0}]]
+
+    foreach item $placed {
         lassign $item role nf bb mirrored
         lassign $bb x0 y0 x1 y1
         set xs [strips $bb $nf]
@@ -363,7 +353,7 @@ proc limiter::tail_wire {group tail_y bias_y} {
                     [expr {$xstrip + 0.115}] $pad_top
                 rect metal1 [lindex $xf 0] $pad_bottom [expr {$xstrip + 0.115}] $pad_top
             } else {
-                strip_via $xstrip $tail_y
+                strip_via $xstrip [dict get $tail_y $role]
             }
         }
 
@@ -373,9 +363,8 @@ proc limiter::tail_wire {group tail_y bias_y} {
         via metal1 metal2 $xc $bias_y
     }
 
-    set first [lindex [dict get $group placed] 1 2 0]
-    set last  [lindex [dict get $group placed] end-1 2 2]
-    wire metal2 $bus_w [expr {$first + 1.0}] $tail_y [expr {$last - 1.0}] $tail_y
+    return [dict create x0 [lindex $placed 0 2 0] x1 [lindex $placed end 2 2] \
+        bias_y $bias_y tail_y $tail_y]
 }
 
 # ----------------------------------------------------------------------------
@@ -461,8 +450,6 @@ proc limiter::draw {} {
     variable res_ends
     variable res_sides
     variable head_inset
-    variable tail_bottom
-    variable open_inset
 
     set couple_h [expr {$couple_side + 0.4}]
     set decap_h  [expr {$decap_side + 0.4}]
@@ -507,20 +494,9 @@ proc limiter::draw {} {
         set x [expr {[dict get [lindex $bias end] x1] + $column_gap}]
     }
 
-    # tails, each under its own pair row
-    set groups {}
-    set ring_top 0
-    foreach stage {1 2 3} row $rows {
-        set limit [expr {$stage == 3 ? $stub_x - 0.5 : [dict get $row x1]}]
-        set group [tail_place $stage [dict get $row centre] $limit]
-        lappend groups $group
-        set ring_top [expr {max($ring_top, [dict get $group ring_top])}]
-    }
-    set bias_y [expr {$ring_top + 0.5}]
-    set tail_y [expr {$tail_bottom - $inset + $open_inset + 3.0}]
-    foreach group $groups {
-        tail_wire $group $tail_y $bias_y
-    }
+    # tail mirror under the middle stage
+    set tail [tail_row [dict get [lindex $rows 1] centre]]
+    set bias_y [dict get $tail bias_y]
 
     # decoupling column: IBIAS below the outputs, VCM above
     set cap_x [expr {$stub_x + $cap_clear}]
@@ -535,20 +511,22 @@ proc limiter::draw {} {
         [lindex $c7 2] [expr {[lindex $c8 1] + 0.5}]
 
     # tails
-    foreach row $rows {
+    foreach stage {1 2 3} row $rows {
         set xc [dict get $row centre]
+        set y [dict get $tail tail_y $stage]
+        wire metal2 $bus_w [expr {min($xc, [dict get $tail x0] + 1.0)}] $y \
+            [expr {max($xc, [dict get $tail x1] - 1.0)}] $y
         via metal2 metal3 $xc $row_y
-        via metal2 metal3 $xc $tail_y
-        wire metal3 $bus_w $xc $row_y $xc $tail_y
+        via metal2 metal3 $xc $y
+        wire metal3 $bus_w $xc $row_y $xc $y
     }
 
-    # loads, standing on their rows with long VDDA risers
+    # loads, hanging from VDDA
     foreach stage {1 2 3} row $rows {
         set l [lindex $load_l [expr {$stage - 1}]]
         set group [expr {4 * (1.41 + $res_sides) - 3 * (2 * $inset - 0.3)}]
         set load [resistor_pair load$stage res_high_po_1p41 $l \
-            [snap [expr {[dict get $row centre] - $group / 2.0}]] \
-            [snap [expr {[dict get $row gate_top] + 0.5}]]]
+            [snap [expr {[dict get $row centre] - $group / 2.0}]] [expr {$res_top - $l - $res_ends}]]
         foreach side {p n} {
             set xr [dict get $load $side]
             wire metal1 1.0 $xr [dict get $load top] $xr [expr {$height - $rail / 2.0}]

@@ -234,7 +234,7 @@ tail) and the output load make the delay depend on amplitude.
 | E1 | stage 1/2 loads L x0.67, tails x1.6/x1.5; stage 3 load 7 um, tail x0.65 (same current) | 29.5 | 0.43 | 6.35 | extracted |
 | E2 | stage 3 load 3.52 um, tail 262 um (+0.3 mA a limiter) | 29.4 | 0.47 | 2.78 | extracted |
 | E3 | stage 1/2 tails x1.5 (+0.28 mA a limiter) | 32.8 | 0.63 | 6.56 | extracted |
-| E4 | layout only: each tail under its own pair row, loads standing on their rows | 26.77 ss_hot | 0.369 ff_hot | 6.85 ss_cold | extracted |
+| E4 | layout only: each tail under its own pair row, loads standing on their rows (not kept) | 26.77 ss_hot | 0.369 ff_hot | 6.85 ss_cold | extracted |
 
 More gain in the early stages makes the output stage limit harder at large
 samples and doubles the spread (E3); more current in the output stage
@@ -290,7 +290,11 @@ source strips of the generated cells, and about 4 fF to VSS. Cutting the
 wiring to a third is therefore out of reach of placement and routing. It
 would need fewer gate and strip edges (wider fingers) or a capacitor with a
 smaller bottom-plate parasitic, which are schematic changes, or the extra
-current of E2 and E3. E4 closes none of the three rows.
+current of E2 and E3. E4 closes none of the three rows, so it was not
+kept: the drawn core is the layout before it, whose tails share a common
+centroid with their diodes, and the figures of every other row were signed
+off on that layout. The E4 scripts stand in the history of
+`layout/wigmat_limiter.tcl` (commit cb27c58, reverted by the next commit).
 
 **One-sided gate contacts.** A pair row drawn with gate contacts on one side
 only, to halve the gate poly, failed DRC with 124 metal1 errors. The kit's
