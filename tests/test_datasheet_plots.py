@@ -291,3 +291,31 @@ def test_limits_without_bank_row_fails(tmp_path, capsys):
     edit(cases / "limits.toml", 'name   = "bank_q"', 'name   = "bank_q_stretch"')
     assert run(cases, tmp_path / "out") == 1
     assert "error: bank.png: limits have no min for bank_q" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Kind of core behind the transistor points
+# ----------------------------------------------------------------------------
+
+def write_cells(root, text):
+    folder = root / "spec" / "zc" / "tt_freq_850000000.0_gamma_0.2"
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text(text)
+
+
+def test_extracted_core_read_from_the_run(tmp_path):
+    write_cells(tmp_path, "* wigmat_core, extracted by the project\n.subckt wigmat_core A B\n.ends\n")
+    assert plots.core_netlist(tmp_path, "zc", "tt_freq_850000000.0_gamma_0.2", "schematic") == "layout"
+
+
+def test_schematic_core_keeps_the_column(tmp_path):
+    write_cells(tmp_path, "** sch_path: wigmat_core.sch\n.subckt wigmat_core A B\n.ends\n")
+    assert plots.core_netlist(tmp_path, "zc", "tt_freq_850000000.0_gamma_0.2", "schematic") == "schematic"
+
+
+def test_run_without_core_or_cells_fails(tmp_path):
+    with pytest.raises(plots.PlotError, match="cannot read"):
+        plots.core_netlist(tmp_path, "zc", "tt_freq_850000000.0_gamma_0.2", "schematic")
+    write_cells(tmp_path, ".subckt other A B\n.ends\n")
+    with pytest.raises(plots.PlotError, match="no wigmat_core"):
+        plots.core_netlist(tmp_path, "zc", "tt_freq_850000000.0_gamma_0.2", "schematic")

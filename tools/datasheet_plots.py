@@ -237,6 +237,23 @@ def figure_and_axes():
     return figure, axes
 
 
+def core_netlist(signoff, bench, folder, netlist):
+    """The kind of core a run simulated, from the cells that signoff gave it.
+
+    signoff's own column says "schematic" whenever any cell of a run lacks a
+    layout (the kit buffer here), so the core's extraction is read from the
+    run's cells.spice, where signoff heads an extracted cell with a comment.
+    """
+    path = signoff / "spec" / bench / folder / "cells.spice"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise PlotError(f"cannot read {path}: {error.strerror}") from None
+    if ".subckt wigmat_core " not in text:
+        raise PlotError(f"{path} holds no wigmat_core")
+    return "layout" if "* wigmat_core, extracted" in text else netlist
+
+
 def netlist_words(netlists):
     kinds = set(netlists)
     if len(kinds) != 1 or not kinds <= NETLISTS.keys():
@@ -259,9 +276,11 @@ def zc_error(signoff, model, limits_path):
     for freq in MEASURED_MHZ:
         for magnitude in MEASURED_G:
             for side in (1, -1):
-                error, netlist = pick_one(records, "zc_corners", TYPICAL, freq=freq * 1e6, gamma=side * magnitude)
+                gamma = side * magnitude
+                error, netlist = pick_one(records, "zc_corners", TYPICAL, freq=freq * 1e6, gamma=gamma)
+                folder = f"{TYPICAL}_freq_{freq * 1e6:.1f}_gamma_{gamma}"
                 points.append((freq, side, magnitude, error))
-                netlists.append(netlist)
+                netlists.append(core_netlist(signoff, "zc", folder, netlist))
     measured = f"transistors, {netlist_words(netlists)}, {TYPICAL}"
 
     figure, axes = figure_and_axes()
