@@ -24,7 +24,7 @@ x1 inp inn en dec vdda 0 wigmat_latch
 x2 dec 0 0 vdda vdda decbuf sky130_fd_sc_hd__buf_2
 
 * ============================================================================
-* Search on vdiff over +-8 mV: 9 decisions, 0.03 mV resolution
+* Search on vdiff over +-8 mV: 9 decisions, 0.02 mV resolution
 * ============================================================================
 .control
 save v(dec) v(vdda)
