@@ -22,7 +22,7 @@ point.
       | [50R]         [50R]                     [kit buffers on VDDD]
       |   |             |                                ^ CODE[3:0]
       |  RC            CR        split                   |
-      |   |             |                       [counter] <- READY
+      |   |             |            [counter, tester mode] <- READY, TEST, CODE_IN[3:0]
       | [lim]         [lim]      3 stages each           ^ DEC   ^ EN (falling)
       |   +------+------+                                |
       |     [Gilbert] -- 2 x RC -- [StrongARM + SR] <- EN (rising)
@@ -31,22 +31,70 @@ point.
 The detector core (`wigmat_core`) holds the terminations and split, both
 limiters, the Gilbert cell and filter, the latch, the bias cell and the VDDA
 decoupling. The coupler and the series inductor are bench models outside the
-macro. `wigmat_top` adds the counter, the kit buffers and the bank.
+macro. `wigmat_top` adds the counter with its tester mode, the kit buffers
+and the bank. The datasheet is `doc/datasheet.md`.
 
-## 2 Results
+## 2 Pins, tester mode and timing
+
+The macro `wigmat_top` has the pins below. The digital pins are on VDDD,
+which is held at the same voltage as VDDA (1.71 to 1.89 V).
+
+| Pin | Direction | Function |
+|---|---|---|
+| INC, INC_RTN | in | incident sample from the coupler, terminated in 50 ohm across the pair |
+| REF, REF_RTN | in | reflected sample, terminated in 50 ohm across the pair |
+| BANK_A, BANK_B | analog | series capacitor bank, BANK_A towards the series inductor |
+| EN | in | 10 MHz clock: the latch decides on the rising edge, the counter steps on the falling edge |
+| RST_N | in | reset, active low, asynchronous assertion |
+| TEST | in | tester mode, asynchronous |
+| CODE_IN[3:0] | in | code loaded in tester mode |
+| CODE[3:0] | out | bank code |
+| DEC_OUT | out | latch decision in tester mode (1: inductive), low otherwise, through a kit buffer |
+| VDDA, VDDD, VSS | supply | analog supply, digital supply and ground |
+
+In normal operation the counter steps one code down on an inductive
+decision and one code up on a capacitive one, and holds at codes 0 and 15.
+With TEST high the counter is frozen, CODE_IN is loaded into CODE on each
+falling edge of EN and DEC_OUT carries the decision. Leaving tester mode,
+the counter counts on from the last loaded code. RST_N, READY (from the bias
+cell) and TEST are asynchronous and each passes two flops clocked on the
+falling edge of EN, so a mode changes only on a falling edge. The timing
+below counts falling edges of EN and is checked by the logic bench.
+
+| Event | Effect |
+|---|---|
+| RST_N low | CODE = 0 and DEC_OUT = 0 at once, without an EN edge |
+| RST_N released | reset ends at the 2nd falling edge; CODE stays 0 through the 4th |
+| READY rises | the first count comes at the 3rd falling edge, never before the 5th after the reset is released |
+| READY falls | two more counts, CODE = 0 from the 3rd falling edge |
+| TEST rises | DEC_OUT follows the decision from the 2nd falling edge; CODE_IN is loaded from the 3rd |
+| TEST falls | the last load is at the 2nd falling edge; counting resumes at the 3rd |
+| CODE_IN | must be stable from 10 ns before to 10 ns after each falling edge |
+| EN rising edge | the latch decides; the drawn latch resolves within 1.9 ns near the crossing |
+| EN falling edge | CODE steps; the bank settles within 5 ns, and the filter has 45 ns before the next decision |
+
+A release of RST_N within 1 ns of a falling edge counts from that edge or
+the next. The counter's timing after the stock OpenROAD flow is in the
+results below.
+
+## 3 Results
 
 The figures below come from the whole `signoff run signoff/wigmat.toml` in
-the last CI run of 2026-12-22 on this machine (clean clone), which ended
-SIGNOFF OPEN with every failed row in `signoff/pending`. The detector core
-is drawn (design notes, section 9), and every bench that instantiates
-`wigmat_core` simulates its extraction: the Source column says which rows
-rest on the extracted core and which on schematics alone. signoff labels
-every row "on the schematic", and its notes name the cells that each bench
-simulates without a layout: the kit buffer everywhere, and the bank, bias,
-Gilbert and latch blocks in their own benches. The corners are tt (1.80 V, 27 C), ss_cold (1.71 V,
--20 C), ss_hot (1.71 V, 85 C) and ff_hot (1.89 V, 85 C), with slow and fast
-passives at the ss and ff corners. The worst value over the corners is
-given.
+the CI run of 2026-12-22 on commit 81d7154 (`.ci/run` on a clean clone,
+section 4), which ended SIGNOFF OPEN with every failed row in
+`signoff/pending`. The detector core is drawn (design notes, section 9), and
+every bench that instantiates `wigmat_core` simulates its extraction. The
+Source column says which rows rest on the extracted core, which on
+schematics alone and which on the model. signoff labels every row "on the
+schematic", and its notes name the cells that each bench simulates without a
+layout: the kit buffers everywhere, and the bank, bias, Gilbert and latch
+blocks in their own benches. The corners are tt (1.80 V, 27 C), ss_cold
+(1.71 V, -20 C), ss_hot (1.71 V, 85 C) and ff_hot (1.89 V, 85 C), with slow
+and fast passives at the ss and ff corners. The worst value over the
+corners is given. The datasheet (`doc/datasheet.md`) gives minimum, typical
+and maximum.
+
+The locked rows of the specification:
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -55,23 +103,27 @@ given.
 | Zero-crossing error, mismatch (stretch) | within 4 deg | -7.19 deg | tt | extracted core | missed, in pending |
 | Zero-crossing error, corners (stretch) | within 4 deg | -7.63 deg | ss_hot | extracted core | missed, in pending |
 | Shift under 100 mV, 10 MHz supply ripple | 2 deg | 0.25 deg | every corner | extracted core | met |
-| Loop settling from code 0, 63+j83 ohm, typical | 16 periods | 5 | tt | extracted core | met |
-| Loop settling from code 0, every corner | 16 periods | 6 | ff_hot | extracted core | met |
+| Loop settling from code 0, 63+j83 ohm, typical | 16 periods | 7 | tt | extracted core | met |
+| Loop settling from code 0, every corner | 16 periods | 8 | ff_hot | extracted core | met |
 | \|G\| at both dither codes | 0.35 | 0.237 | ss_cold | extracted core | met |
-| Active current, VDDA plus VDDD | 4.6 mA | 3.44 mA | tt | extracted core | met |
-| Decision flips in one code sweep | exactly 1 | 1 | every corner | extracted core | met |
+| Active current, VDDA plus VDDD | 4.6 mA | 3.39 mA | tt | extracted core, counter from the flow | met |
+| Decision flips in one tester-mode sweep | exactly 1 | 1 | every corner | extracted core | met |
 | Lowest bank Q over 16 codes | 10 | 12.1 | ss_hot | schematic | met |
 | Lowest bank Q (stretch) | 15 | 12.1 | ss_hot | schematic | missed, in pending |
 | Largest switch junction forward voltage | 0 V | -0.064 V | ss_cold | schematic | met |
 | Reference within 5 % after the supply ramp | 2 us | 0.85 us | tt | schematic | met |
-| Model against transistors | 2 deg | none | | | pending, not built |
-| Logic bench, setup and hold slack, routing | 0 | none | | | pending, not built |
+| Model against transistors | 2 deg | 0.48 deg | ff_hot | model and extracted core | met |
+| Logic bench failures | 0 | 0 of 5510 checks | Icarus | RTL | met |
+| Setup slack, slow and fast corners, 5 % derate | 0 ns | 0.49 ns | slow | stock flow | met |
+| Hold slack, slow and fast corners, 5 % derate | 0 ns | 0.12 ns | fast | stock flow | met |
+| Routing and antenna violations | 0 | 0 | | stock flow | met |
 
 The project's own rows in the same run:
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Loop at 850 and 950 MHz, settling | 16 periods | 6 | tt and ff_hot, 850 MHz | extracted core | met |
+| Model's predicted zero-crossing error | within 8 deg | -7.71 deg | ss_hot, 950 MHz, gamma 0.6 | model | met |
+| Loop at 850 and 950 MHz, settling | 16 periods | 8 | tt and ff_hot | extracted core | met |
 | Loop at 850 and 950 MHz, dither \|G\| | 0.35 | 0.260 | ss_hot, 950 MHz | extracted core | met |
 | Loop on 63-j83 ohm, dither \|G\| | 0.35 | 0.053 | tt | extracted core | met |
 | Loop after a 1 us supply ramp | 16 periods | 8 | ff_hot | extracted core | met |
@@ -83,59 +135,63 @@ The project's own rows in the same run:
 | Bank junction and oxide, 12.5 ohm antenna, 950 MHz | 0 V, 1.95 V | -0.032 V, 1.933 V | ss_cold, ff_hot | schematic | met |
 | Detector slope, headroom, filter settling and residue | | all met | | schematic | met |
 
-The drawn core alone is judged by `signoff run signoff/wigmat_core.toml`,
-which ended SIGNOFF PASS on the same day: drc (Magic and KLayout decks), lvs
-(netgen), pex, four decisions at 20 deg off a resistive load at each of the
-four corners on the extracted core (`core_decisions`, none wrong), and the
-planted layout fault, caught by lvs.
+The four planted faults of `signoff/wigmat.toml` were each caught in the
+same run (design notes, section 15). The drawn core alone is judged by
+`signoff run signoff/wigmat_core.toml`, which ended SIGNOFF PASS in the same
+CI run: drc (Magic and KLayout decks), lvs (netgen), pex, four decisions at
+20 deg off a resistive load at each of the four corners on the extracted
+core (`core_decisions`, none wrong), and the planted layout fault, caught by
+lvs.
 
-In the same CI run the loop bench printed the active current at every
-corner (extracted core, counter at the budget's 0.05 mA): 3.44 mA at tt, 2.61 mA at ss_cold, 3.27 mA
-at ss_hot and 4.76 mA at ff_hot. The specification sets the current at tt
-only; the bias cell scales the limiter tails with the resistors, which makes
-ff_hot the highest.
+The loop bench printed the active current at every corner (extracted core,
+with the counter's 7.8 uA from the flow's power report at 10 MHz): 3.39 mA
+at tt, 2.56 mA at ss_cold, 3.23 mA at ss_hot and 4.71 mA at ff_hot. The
+specification sets the current at tt only. The bias cell scales the limiter
+tails with the resistors, which makes ff_hot the highest.
 
 Notes on the runs:
 
 - The bank, latch and Gilbert benches hold their blocks alone and stay on
   the schematic; the bank is not drawn.
-- In the same CI run the supply-ramp loop bench printed a junction figure
-  of +0.355 to +0.372 V over the corners, against -0.056 to -0.190 V in
-  every loop, band, capacitive-load and tester run with the supplies up. The carrier runs from t = 0 in that bench
-  while VDDD ramps from 0 V, so the figure comes from the unpowered part of
-  the ramp, where the bank is not biased; no row judges it.
+- The supply-ramp loop bench printed a junction figure of +0.355 to
+  +0.372 V over the corners, against -0.056 to -0.189 V in every loop,
+  band, capacitive-load and tester run with the supplies up. The carrier
+  runs from t = 0 in that bench while VDDD ramps from 0 V, so the figure
+  comes from the unpowered part of the ramp, where the bank is not biased.
+  No row judges it.
 - The zc, ripple and core benches read DEC 3.9 ns after EN, because in a
   tt run near the crossing, outside CI, the drawn latch took 1.9 ns to
   reach the rail (design notes, section 9).
 
-One run of each bench's deck at tt took the user CPU time below, measured
-with `/usr/bin/time` on 2026-12-22 on the deck that a whole sign-off run
-wrote before the CI run, from the same sources (the ripple deck after its
-move to Gear integration, from `signoff sim signoff/wigmat.toml ripple`). ngspice
-ran two threads of its own although OMP_NUM_THREADS was 1, so the figures
-hold both; "loaded" runs shared the eight cores with four other ngspice
-runs, "idle" ones had the machine alone. The loop bench is over its 3 min
-budget in the loaded run, and the ripple bench is over its 5 min budget in
-CPU time (its wall time is 4.9 min); neither was timed with ngspice held to
-one thread.
+One run of each bench at one corner took the user CPU time below, measured
+on 2026-12-22 with `time` around `signoff sim` while other runs shared the
+machine. ngspice ran two threads of its own although OMP_NUM_THREADS was 1,
+so the figures hold both. The zc, ripple and loop figures are those of the
+previous records, from the same decks. The ripple bench is over its 5 min
+budget in CPU time (its wall time is 4.9 min) and the loop bench is over
+its 3 min budget in a loaded run.
 
-| Bench | CPU at tt | Budget |
+| Bench | CPU | Budget |
 |---|---|---|
-| zc on the extracted core (one search, 7 decisions) | 31 s idle, 51 s loaded | 60 s |
-| ripple on the extracted core (9 searches) | 9.4 min idle (4.9 min wall) | 5 min |
-| loop on the extracted core | 3.8 min loaded | 3 min |
-| tester on the extracted core | 2.8 min loaded | 3 min |
+| zc on the extracted core (one search, 7 decisions), tt | 31 s idle, 51 s loaded | 60 s |
+| ripple on the extracted core (9 searches), tt | 9.4 min idle (4.9 min wall) | 5 min |
+| loop on the extracted core, tt | 3.8 min loaded | 3 min |
+| tester on the extracted core, through tester mode, tt and ss_cold | 2.6 and 2.7 min | 3 min |
+| model (block runs and eight searches), tt and ss_hot | 3.8 and 3.9 min | 5 min a corner |
+| logic (Icarus) | under 1 s | 1 min |
+| flow (stock OpenROAD flow and timing at three corners, two cores) | about 1 min wall | 10 min |
 
-In that CI run the specification check of `signoff/wigmat.toml` took
-16.8 minutes of wall time on eight cores, and the checks of
-`signoff/wigmat_core.toml` 75 s.
+That CI run (`.ci/run` on a clean clone of commit 81d7154 with an empty
+HOME, eight cores, 2026-12-22) took 2085 s of wall time, within the
+45 minutes allowed but over the 30 minutes that CI aims at. The
+specification check of `signoff/wigmat.toml` took 1461 s and its four
+planted faults 535 s; `signoff/wigmat.toml` ended SIGNOFF OPEN with the
+figures above, `signoff/wigmat_core.toml` ended SIGNOFF PASS (its specification check 53 s, its fault 11 s), and
+148 Python tests passed. The commits after it change the documents, the
+datasheet's curves and their script and tests, and a comment in a model
+deck.
 
-The last CI run (`.ci/run` on a clean clone with an empty HOME, eight
-cores, 2026-12-22) took 1079 s of wall time, within the 40 minutes allowed.
-`signoff/wigmat.toml` ended SIGNOFF OPEN with the figures above,
-`signoff/wigmat_core.toml` ended SIGNOFF PASS, and 59 Python tests passed.
-
-## 3 Commands
+## 4 Commands
 
 The test command builds every netlist and the counter's model from source,
 draws and extracts the core, runs both sign-off configurations
@@ -166,18 +222,32 @@ make layout
 make block BLOCK=wigmat_gilbert RUN=build/run-gilbert
 ```
 
-Two runs stay outside CI. `make crossings` runs the block benches at the
+Several runs stay outside CI. `make crossings` runs the block benches at the
 crossings of the supply, temperature and process ranges from
 `crossings/wigmat_crossings.toml` and writes `build/crossings.md`, misses
 included. `make png` redraws `doc/layout_core.png` from the built GDS with
-KLayout's Python (`PYTHON_EXE`).
+KLayout's Python (`PYTHON_EXE`). `make flow` takes the counter through the
+stock OpenROAD flow (about a minute on two cores, `FLOW_HOME` set) and
+rewrites `benches/include/logic_current.sp`, the counter's current that the
+loop benches add to their supply figure; the `flow` bench of the sign-off
+runs the same script. `make model` runs the model bench at tt, sweeps the
+model alone over |G| 0.1 to 0.6 and the band into `doc/model_error.csv`,
+and then `make plots` draws the datasheet's curves from that table and the
+last sign-off run in `build/signoff/wigmat`.
 
 ```
 make crossings
 make png
+make flow
+make model
+make plots
 ```
 
-## 4 Tools
+A release needs `signoff run signoff/wigmat.toml --release` and
+`signoff run signoff/wigmat_core.toml --release` to end SIGNOFF PASS, with
+nothing open. CI runs the sign-off without `--release`.
+
+## 5 Tools
 
 The project needs the following tools, as installed on this machine's image.
 
@@ -186,28 +256,30 @@ The project needs the following tools, as installed on this machine's image.
 | signoff | the sign-off; only a last line of SIGNOFF PASS is signed off |
 | ngspice 45 with XSPICE and d_cosim (ivlng) | every bench |
 | xschem 3.4 | schematics and netlists |
-| Icarus Verilog 13 | the counter under d_cosim |
+| Icarus Verilog 13 | the counter under d_cosim and its self-checking bench |
+| OpenROAD flow scripts (`FLOW_HOME`), Yosys and OpenROAD | the counter's stock flow on sky130hd |
 | Magic 8.3 | the core's layout, by script from the kit's device generators |
 | netgen and KLayout | lvs and the second DRC deck, run by signoff; KLayout's Python draws the layout picture |
 | SKY130 (sky130A in PDK_ROOT) | devices, models and kit cells |
-| Python 3.11 with NumPy and pytest | measurements, the loop command and tests |
+| Python 3.11 with NumPy, Matplotlib and pytest | measurements, the model, the loop command, the datasheet's curves and tests |
 
 `.ci/run` installs the Python packages, checks that the tools are present, and
 calls `make test`.
 
-## 5 Layout of the repository
+## 6 Layout of the repository
 
 The repository is laid out as follows.
 
 | Folder | Contents |
 |---|---|
 | xschem | one schematic for each block, symbols from `tools/symbol.py` |
-| rtl | the counter in SystemVerilog |
+| rtl | the counter and tester mode in SystemVerilog |
+| flow | the counter's stock OpenROAD flow: configuration, constraints and the script |
 | layout | the Magic scripts of the core, one for each block |
 | crossings | the configuration of the crossings run, outside CI |
-| tools | symbol writer, merge of extracted device units, layout picture, one-block mismatch variants |
-| benches | ngspice decks, one for each bench, and shared parts under include |
-| wigmat | measurements and the loop command |
+| tools | symbol writer, merge of extracted device units, layout picture, one-block mismatch variants, the datasheet's curves |
+| benches | ngspice decks, one for each bench, shared parts under include, the model's decks under model and the logic bench under logic |
+| wigmat | measurements, the model, the logic and flow benches and the loop command |
 | signoff | the configuration, the locked limits and the pending list |
-| doc | design notes, the design review and the layout picture |
-| tests | tests of the measurements and the loop command |
+| doc | the datasheet with its curves and the model's table, design notes, the design review and the layout picture |
+| tests | tests of the measurements, the model and the loop command, their inputs under cases, and the planted faults under faults |
