@@ -189,11 +189,12 @@ fast corners, 5 % derate) are given in the following table.
 
 | Parameter | Value | Unit |
 |---|---|---|
-| Worst setup slack, slow corner | 0.49 | ns |
-| Worst hold slack, fast corner | 0.12 | ns |
+| Worst setup slack, slow corner (fast corner 1.36 ns) | 0.49 | ns |
+| Worst hold slack, fast corner (slow corner 0.52 ns) | 0.12 | ns |
 | Routing and antenna violations | 0 | |
 | Current at 10 MHz, tt, flow estimate | 7.8 | uA |
-| Cells, die | 82, 50 x 50 | um |
+| Cells | 82 | |
+| Die | 50 x 50 | um |
 | Failed checks of the logic bench (5510 checks) | 0 | |
 
 ### 5.6 Model
