@@ -187,9 +187,12 @@ HOME, eight cores, 2026-12-22) took 2085 s of wall time, within the
 specification check of `signoff/wigmat.toml` took 1461 s and its four
 planted faults 535 s; `signoff/wigmat.toml` ended SIGNOFF OPEN with the
 figures above, `signoff/wigmat_core.toml` ended SIGNOFF PASS (its specification check 53 s, its fault 11 s), and
-148 Python tests passed. The commits after it change the documents, the
-datasheet's curves and their script and tests, and a comment in a model
-deck.
+148 Python tests passed. A second CI run in the same way on commit 252d132,
+which adds the documents, the datasheet's curves and their script and tests,
+and a comment in a model deck, took 1810 s (specification check 1289 s,
+faults 446 s) and gave the same figures for every row. It also ended
+SIGNOFF OPEN for `signoff/wigmat.toml` and SIGNOFF PASS for
+`signoff/wigmat_core.toml`, and 151 Python tests passed.
 
 ## 4 Commands
 
