@@ -24,10 +24,7 @@ rinc inc_drive INC 50
 vref ref_open 0 dc 0 sin(0 {0.2 * gamma_now} {fsig} 0 0 90)
 bref ref_ramp 0 v = v(ref_open) * min(1, time / 2n)
 rref ref_ramp REF 50
-linc_rtn INC_RTN inc_rtn_w 1n
-rinc_rtn inc_rtn_w 0 0.5
-lref_rtn REF_RTN ref_rtn_w 1n
-rref_rtn ref_rtn_w 0 0.5
+.include $ROOT/benches/include/returns.sp
 
 * The latch is held idle, so the limiters and the Gilbert cell load it as in
 * operation but no decision kicks the filter.

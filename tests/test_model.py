@@ -172,3 +172,25 @@ def test_sweep_of_a_garbled_file_fails(tmp_path):
     path = tmp_path / "parameters.json"
     path.write_text("{not json")
     assert model.main(["sweep", str(path), "--table", str(tmp_path / "model.csv")]) == 1
+
+
+# ============================================================================
+# Decks written in place of their includes
+# ============================================================================
+
+def test_nested_includes_are_written_in_place():
+    lines = model.expand([".include $ROOT/benches/include/samples.sp"])
+    assert "linc_rtn INC_RTN inc_rtn_w 1n" in lines
+    assert not any("$ROOT" in line for line in lines)
+
+
+def test_the_cell_include_is_dropped():
+    deck = (model.ROOT / "benches/zc.sp").read_text().splitlines()
+    lines = model.expand(deck, drop_include="build/netlist/wigmat_core.spice")
+    assert not any("wigmat_core.spice" in line for line in lines)
+    assert any(line.startswith("let step = 8") for line in lines)
+
+
+def test_missing_include_fails():
+    with pytest.raises(OSError):
+        model.expand([".include $ROOT/benches/include/nothing.sp"])

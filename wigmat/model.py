@@ -234,6 +234,25 @@ def printed(log, name):
     return float(found[-1])
 
 
+INCLUDE = re.compile(r"^\.include \$ROOT/(\S+)\s*$", re.IGNORECASE)
+
+
+def expand(lines, drop_include=None):
+    """The project's own includes written in place, as signoff writes a deck.
+
+    Each run starts in its own folder, where $ROOT means nothing to ngspice,
+    so an include of an include could not be found otherwise.
+    """
+    result = []
+    for line in lines:
+        match = INCLUDE.match(line)
+        if not match:
+            result.append(line)
+        elif match.group(1) != drop_include:
+            result += expand(Path(ROOT, match.group(1)).read_text().splitlines(), drop_include)
+    return result
+
+
 class Runner:
     def __init__(self, folder, header, netlist):
         self.folder = Path(folder)
@@ -244,13 +263,10 @@ class Runner:
                 raise ModelError(f"missing {path}")
 
     def run(self, deck, name, params, drop_include=None):
-        body = Path(ROOT, deck).read_text().splitlines()
-        title, body = body[0], body[1:]
-        if drop_include:
-            body = [line for line in body if drop_include not in line]
+        title, *body = Path(ROOT, deck).read_text().splitlines()
         lines = [title, f".include {self.header}", f".include {self.netlist}"]
         lines += [f".param {key}={value!r}" for key, value in params.items()]
-        lines += [line.replace("$ROOT", str(ROOT)) for line in body]
+        lines += expand(body, drop_include)
         path = self.folder / f"{name}.sp"
         path.write_text("\n".join(lines) + "\n")
         try:

@@ -27,10 +27,7 @@ binc inc_open 0 v = 2 * 0.3162 * v(wave_fwd)
 rinc inc_open INC 50
 bref ref_open 0 v = 2 * 0.3162 * v(wave_rev)
 rref ref_open REF 50
-linc_rtn INC_RTN inc_rtn_w 1n
-rinc_rtn inc_rtn_w 0 0.5
-lref_rtn REF_RTN ref_rtn_w 1n
-rref_rtn ref_rtn_w 0 0.5
+.include $ROOT/benches/include/returns.sp
 
 * ============================================================================
 * Series inductor, Q 30 at 900 MHz, and the antenna

@@ -11,7 +11,4 @@ vinc inc_open 0 sin(0 0.2 {freq} 0 0 0)
 rinc inc_open INC 50
 vref ref_open 0 sin(0 {0.2 * abs(gamma)} {freq} 0 0 {ref_phase})
 rref ref_open REF 50
-linc_rtn INC_RTN inc_rtn_w 1n
-rinc_rtn inc_rtn_w 0 0.5
-lref_rtn REF_RTN ref_rtn_w 1n
-rref_rtn ref_rtn_w 0 0.5
+.include $ROOT/benches/include/returns.sp

@@ -26,10 +26,7 @@ vamp amp 0 pwl(0 {amp1} {end2} {amp1} {end2 + 1n} {amp2} {end4} {amp2} {end4 + 1
 + {end6} {amp3} {end6 + 1n} {amp4} {end8} {amp4} {end8 + 1n} {amp5})
 bref ref_open 0 v = v(amp) * sin(6.283185307 * freq * time + (base + side * v(delta)) * pi / 180)
 rref ref_open REF 50
-linc_rtn INC_RTN inc_rtn_w 1n
-rinc_rtn inc_rtn_w 0 0.5
-lref_rtn REF_RTN ref_rtn_w 1n
-rref_rtn ref_rtn_w 0 0.5
+.include $ROOT/benches/include/returns.sp
 
 ven EN 0 0
 xcore INC INC_RTN REF REF_RTN EN DEC READY VDDA VSS wigmat_core

@@ -10,10 +10,7 @@ vinc inc_open 0 dc 0 ac 1
 rinc inc_open INC 50
 vref ref_open 0 dc 0 ac 0
 rref ref_open REF 50
-linc_rtn INC_RTN inc_rtn_w 1n
-rinc_rtn inc_rtn_w 0 0.5
-lref_rtn REF_RTN ref_rtn_w 1n
-rref_rtn ref_rtn_w 0 0.5
+.include $ROOT/benches/include/returns.sp
 
 ven EN 0 0
 xcore INC INC_RTN REF REF_RTN EN DEC READY VDDA VSS wigmat_core
