@@ -72,10 +72,9 @@ class Parameters:
     def split(self, freq):
         return np.interp(freq, self.freqs, self.split_phase_deg) - 90.0
 
-    def amplitudes(self, freq, gamma):
-        incident = INCIDENT_V * np.interp(freq, self.freqs, self.split_gain_inc)
-        reflected = INCIDENT_V * abs(gamma) * np.interp(freq, self.freqs, self.split_gain_ref)
-        return incident, reflected
+    def reflected_amplitude(self, freq, gamma):
+        # the incident limiter sees one amplitude at each edge, measured in the sweep
+        return INCIDENT_V * abs(gamma) * np.interp(freq, self.freqs, self.split_gain_ref)
 
     def _between_edges(self, freq, value_at_edge):
         low, high = (value_at_edge(edge) for edge in BAND)
@@ -109,7 +108,7 @@ class Parameters:
 def error_terms(parameters, gamma, freq):
     """Each term of the zero-crossing error in degrees, and their sum."""
     side = 1 if gamma >= 0 else -1
-    reflected = parameters.amplitudes(freq, gamma)[1]
+    reflected = parameters.reflected_amplitude(freq, gamma)
     split = parameters.split(freq)
     delay = parameters.delay(freq, side, reflected)
     gilbert = parameters.null(freq, side, reflected)
@@ -149,12 +148,16 @@ def detector_sweep(table, freq, side, offset=OFFSET, first=FIRST, segment=SEGMEN
     (deg), the phase between the Gilbert inputs and the filter output.
     """
     time = column(table, "time")
-    signals = {name: column(table, f"v(xcore.{positive})") - column(table, negative)
-               for name, positive, negative in (("into_inc", "sinc", "v(inc_rtn)"),
-                                                ("into_ref", "sref", "v(ref_rtn)"),
-                                                ("out_inc", "ainc", "v(xcore.ainc_b)"),
-                                                ("out_ref", "aref", "v(xcore.aref_b)"),
-                                                ("filter", "filt_p", "v(xcore.filt_n)"))}
+    def between(positive, negative):
+        return column(table, positive) - column(table, negative)
+
+    signals = {
+        "into_inc": between("v(xcore.sinc)", "v(inc_rtn)"),
+        "into_ref": between("v(xcore.sref)", "v(ref_rtn)"),
+        "out_inc":  between("v(xcore.ainc)", "v(xcore.ainc_b)"),
+        "out_ref":  between("v(xcore.aref)", "v(xcore.aref_b)"),
+        "filter":   between("v(xcore.filt_p)", "v(xcore.filt_n)"),
+    }
     points = []
     for index in range(len(signs)):
         end = first + index * segment
@@ -318,7 +321,7 @@ def measure(runner):
 
 def search(runner, freq, gamma):
     """The zc bench's own search on the transistors."""
-    name = f"zc_{int(freq / 1e6)}_{gamma:+.1f}".replace("+", "p").replace("-", "m").replace(".", "")
+    name = f"zc_{label(freq, gamma)}"
     log = runner.run("benches/zc.sp", name, {"freq": freq, "gamma": gamma},
                      drop_include="build/netlist/wigmat_core.spice")
     value = printed(log, "error_deg")
