@@ -27,14 +27,7 @@ Bp     ps    0     V = vcm + 0.5*((1 - mode)*v(ramp) + mode*v(step))
 Bn     ns    0     V = vcm - 0.5*((1 - mode)*v(ramp) + mode*v(step))
 
 * Detector output impedance: load, both filter sections
-Rlp    ps    xp    1.33k
-Rln    ns    xn    1.33k
-C1p    xp    0     2.64p
-C1n    xn    0     2.64p
-R2p    xp    inp   10k
-R2n    xn    inn   10k
-C2p    inp   0     0.30p
-C2n    inn   0     0.30p
+.include $ROOT/benches/include/filter_output.sp
 
 * ----------------------------------------------------------------------------
 * Latch and its logic load

@@ -3,8 +3,7 @@ WIGMAT model: latch offset
 * latch_null.sp: latch alone, decision searched on its input
 * ============================================================================
 
-* Needs vcm, the filter's common mode. The source network is the filter's
-* output impedance, as in the latch bench.
+* Needs vcm, the filter's common mode.
 .param vdiff = 0
 
 vdd vdda 0 {vdd}
@@ -12,14 +11,7 @@ ven ens 0 pulse(0 {vdd} 20n 200p 200p 20n 100n)
 ren ens en 50
 bp ps 0 v = vcm + 0.5 * vdiff
 bn ns 0 v = vcm - 0.5 * vdiff
-rlp ps xp 1.33k
-rln ns xn 1.33k
-c1p xp 0 2.64p
-c1n xn 0 2.64p
-r2p xp inp 10k
-r2n xn inn 10k
-c2p inp 0 0.30p
-c2n inn 0 0.30p
+.include $ROOT/benches/include/filter_output.sp
 x1 inp inn en dec vdda 0 wigmat_latch
 x2 dec 0 0 vdda vdda decbuf sky130_fd_sc_hd__buf_2
 
