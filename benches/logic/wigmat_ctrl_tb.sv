@@ -74,6 +74,14 @@ module wigmat_ctrl_tb;
         check(CODE == code, name, $sformatf("%s, expected CODE %0d", seen(), code));
     endtask
 
+    // count up from 0 over some falling edges, the first ones held
+    task automatic expect_counting(input int edges, input int held, input string name);
+        for (int edge_count = 1; edge_count <= edges; edge_count++) begin
+            fall();
+            expect_code(counted(edge_count, held), name);
+        end
+    endtask
+
     // sample between the edges
     task automatic mid_period(input bit mode, input string name);
         @(posedge EN);
@@ -203,10 +211,7 @@ module wigmat_ctrl_tb;
 
     task automatic saturation();
         restart(16, 0, 1, 1'b1);
-        for (int edge_count = 1; edge_count <= 15 + RESET_HOLD; edge_count++) begin
-            fall();
-            expect_code(counted(edge_count, RESET_HOLD), "settle");
-        end
+        expect_counting(15 + RESET_HOLD, RESET_HOLD, "settle");
         repeat (20) begin
             fall();
             expect_code(15, "saturate_high");
@@ -243,10 +248,7 @@ module wigmat_ctrl_tb;
 
         @(negedge EN);
         #99 READY = 1'b1;
-        for (int edge_count = 1; edge_count <= SYNC_EDGES + 3; edge_count++) begin
-            fall();
-            expect_code(counted(edge_count, SYNC_EDGES), "ready_hold");
-        end
+        expect_counting(SYNC_EDGES + 3, SYNC_EDGES, "ready_hold");
     endtask
 
     // short reset pulse
@@ -255,10 +257,7 @@ module wigmat_ctrl_tb;
         #20 RST_N = 1'b0;
         #1 check(CODE == 0 && DEC_OUT == 1'b0, "reset_async", seen());
         #4 RST_N = 1'b1;
-        for (int edge_count = 1; edge_count <= RESET_HOLD + 2; edge_count++) begin
-            fall();
-            expect_code(counted(edge_count, RESET_HOLD), "reset_hold");
-        end
+        expect_counting(RESET_HOLD + 2, RESET_HOLD, "reset_hold");
     endtask
 
     // A release before a falling edge is taken at that edge and one after it
