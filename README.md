@@ -70,8 +70,8 @@ below counts falling edges of EN and is checked by the logic bench.
 | TEST rises | DEC_OUT follows the decision from the 2nd falling edge; CODE_IN is loaded from the 3rd |
 | TEST falls | the last load is at the 2nd falling edge; counting resumes at the 3rd |
 | CODE_IN | must be stable from 10 ns before to 10 ns after each falling edge |
-| EN rising edge | the latch decides; the drawn latch resolves within 1.9 ns near the crossing |
-| EN falling edge | CODE steps; the bank settles within 5 ns, and the filter has 45 ns before the next decision |
+| EN rising edge | the latch decides; near the crossing the drawn latch took 1.9 ns to resolve in a tt run outside CI (design notes, section 9) |
+| EN falling edge | CODE steps and the bank switches; the next decision is 50 ns later, and the filter settles to 1 deg within 22.9 ns at every corner (schematic Gilbert bench, CI run on 81d7154) |
 
 A release of RST_N within 1 ns of a falling edge counts from that edge or
 the next. The counter's timing after the stock OpenROAD flow is in the
@@ -177,9 +177,9 @@ its 3 min budget in a loaded run.
 | ripple on the extracted core (9 searches), tt | 9.4 min idle (4.9 min wall) | 5 min |
 | loop on the extracted core, tt | 3.8 min loaded | 3 min |
 | tester on the extracted core, through tester mode, tt and ss_cold | 2.6 and 2.7 min | 3 min |
-| model (block runs and eight searches), tt and ss_hot | 3.8 and 3.9 min | 5 min a corner |
-| logic (Icarus) | under 1 s | 1 min |
-| flow (stock OpenROAD flow and timing at three corners, two cores) | about 1 min wall | 10 min |
+| model (block runs and eight searches), ss_hot | 3.9 min (3.8 min at tt with the earlier 30 ns sweep segments) | 5 min a corner |
+| logic (Icarus), `signoff sim` of the bench | 0.8 s wall | 1 min |
+| flow (stock OpenROAD flow, two cores, and timing at three corners), CI run on 81d7154 | 71 s CPU, 63 s wall for the flow | 10 min |
 
 That CI run (`.ci/run` on a clean clone of commit 81d7154 with an empty
 HOME, eight cores, 2026-12-22) took 2085 s of wall time, within the

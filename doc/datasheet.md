@@ -73,10 +73,13 @@ the synchronisers have let go. Each period then runs as follows.
 
 | Event | Action |
 |---|---|
-| EN rises | the latch decides; near the crossing the drawn latch resolves within 1.9 ns and the SR latch holds DEC until the next rising edge |
-| EN falls | the counter steps CODE by one, or holds it at 0 or 15 |
-| 5 ns after the falling edge | the bank's switches and their bias have settled |
-| next rising edge | the filter has had 45 ns to settle to the new code |
+| EN rises | the latch decides, and the SR latch holds DEC until the next rising edge |
+| EN falls | the counter steps CODE by one, or holds it at 0 or 15, and the bank switches |
+| next rising edge, 50 ns later | the filter has settled to the new code (within 22.9 ns to 1 deg, section 5.1) |
+
+Near the crossing the drawn latch took 1.9 ns to resolve in a tt run
+outside CI, so the decision is read 3.9 ns after the rising edge in the
+benches.
 
 From code 0 on the reference load the loop reaches its dither codes in
 under 16 periods (section 5.2).
