@@ -192,7 +192,12 @@ which adds the documents, the datasheet's curves and their script and tests,
 and a comment in a model deck, took 1810 s (specification check 1289 s,
 faults 446 s) and gave the same figures for every row. It also ended
 SIGNOFF OPEN for `signoff/wigmat.toml` and SIGNOFF PASS for
-`signoff/wigmat_core.toml`, and 151 Python tests passed.
+`signoff/wigmat_core.toml`, and 151 Python tests passed. The last CI run,
+on commit d6d83a1 after a review that shares the sample returns and the
+filter's output network between decks and simplifies the model and logic
+bench code, took 2212 s (specification check 1518 s, faults 592 s), gave
+the same figures for every row, ended the same way, and 154 Python tests
+passed. The run times vary with the load of the machine.
 
 ## 4 Commands
 
