@@ -11,13 +11,13 @@ namespace eval limiter {
     # even, because each device is drawn as two mirrored halves.
     variable pair_w       {10.0   12.0   16.0}
     variable pair_nf      {4      6      8}
-    variable neutral_w    {9.0    10.5   14.0}
-    variable neutral_nf   {4      6      8}
-    variable pair_l       0.15
-    variable load_l       {16.53  15.9  4.68}
+    variable dummy_w      {9.0    10.5   14.0}
+    variable dummy_nf     {4      6      8}
+    variable pair_l       {0.18   0.15   0.15}
+    variable load_l       {16.53  15.9   3.6}
     variable bias_l       {30.0   14.9   12.71}
-    variable tail_w       {46.0   73.0   194.0}
-    variable tail_nf      {10     16     40}
+    variable tail_w       {69.0   73.0   252.2}
+    variable tail_nf      {14     16     52}
     variable tail_l       0.5
     variable mirror_w     5.0
     variable couple_side  10.0
@@ -133,15 +133,16 @@ proc limiter::rails {width} {
 # ----------------------------------------------------------------------------
 # Input pair row of one stage
 # ----------------------------------------------------------------------------
-# Order: dummy, neutraliser P, pair P, pair N, neutraliser N, then the mirror
+# Order: dummy, inner dummy, pair P, pair N, inner dummy, then the mirror
 # image. P devices take their gate from the top bus, N devices from the bottom
-# one. The drain buses run on to the next column. Returns a dict of the row's
+# one. The inner dummies are shorted to VSS: as drain-to-gate neutralisers
+# their junctions loaded the stage nodes more than they relieved them. The drain buses run on to the next column. Returns a dict of the row's
 # edges, bus heights and centre.
 proc limiter::pair_row {stage x_start} {
     variable pair_w
     variable pair_nf
-    variable neutral_w
-    variable neutral_nf
+    variable dummy_w
+    variable dummy_nf
     variable pair_l
     variable row_y
     variable ring_gap
@@ -155,16 +156,16 @@ proc limiter::pair_row {stage x_start} {
 
     set k [expr {$stage - 1}]
     set finger_pair    [snap [expr {[lindex $pair_w $k] / [lindex $pair_nf $k]}]]
-    set finger_neutral [snap [expr {[lindex $neutral_w $k] / [lindex $neutral_nf $k]}]]
+    set finger_dummy [snap [expr {[lindex $dummy_w $k] / [lindex $dummy_nf $k]}]]
     set half_pair      [expr {[lindex $pair_nf $k] / 2}]
-    set half_neutral   [expr {[lindex $neutral_nf $k] / 2}]
+    set half_dummy   [expr {[lindex $dummy_nf $k] / 2}]
 
     set half [list \
-        [list dummy     $finger_neutral $half_neutral] \
-        [list neutral_p $finger_neutral $half_neutral] \
+        [list dummy     $finger_dummy $half_dummy] \
+        [list dummy     $finger_dummy $half_dummy] \
         [list pair_p    $finger_pair    $half_pair] \
         [list pair_n    $finger_pair    $half_pair] \
-        [list neutral_n $finger_neutral $half_neutral]]
+        [list dummy     $finger_dummy $half_dummy]]
     set order [concat $half [lreverse $half]]
 
     # placement
@@ -176,7 +177,7 @@ proc limiter::pair_row {stage x_start} {
         lassign $item role w nf
         set y [expr {$row_y - $w / 2.0 - $diff_inset}]
         set bb [device stage${stage}_m$i sky130_fd_pr__nfet_01v8_lvt $x $y \
-            w $w l $pair_l nf $nf guard 1]
+            w $w l [lindex $pair_l $k] nf $nf guard 1]
         lappend placed [list $role $nf $bb [expr {$i >= 5}]]
         set half_height [expr {max($half_height, $w / 2.0 + $diff_inset - $inset)}]
         set x [expr {[lindex $bb 2] - 2 * $inset + $ring_gap}]
@@ -224,8 +225,6 @@ proc limiter::pair_row {stage x_start} {
             switch $role {
                 pair_p    { set y [expr {$source ? $row_y : $drain_n}] }
                 pair_n    { set y [expr {$source ? $row_y : $drain_p}] }
-                neutral_p { set y $drain_p }
-                neutral_n { set y $drain_n }
             }
             strip_via [lindex $xs $j] $y
         }
@@ -238,7 +237,7 @@ proc limiter::pair_row {stage x_start} {
         set bar_bottom [expr {$diff_bottom - ($pad_near + $pad_far) / 2.0}]
         rect metal1 $bar_x0 [expr {$diff_top + $pad_near}] $bar_x1 [expr {$diff_top + $pad_far}]
         rect metal1 $bar_x0 [expr {$diff_bottom - $pad_far}] $bar_x1 [expr {$diff_bottom - $pad_near}]
-        if {$role in {pair_p neutral_p}} {
+        if {$role eq "pair_p"} {
             wire metal1 0.23 $joint $bar_bottom $joint $gate_top
             via metal1 metal2 $joint $gate_top
         } else {

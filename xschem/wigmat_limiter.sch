@@ -44,7 +44,7 @@ C {lab_pin.sym} 500 -370 0 1 {name=l19 lab=D1P}
 C {lab_pin.sym} 480 -400 0 0 {name=l20 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -100 0 0 {name=M1
 W=10
-L=0.15
+L=0.18
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -63,7 +63,7 @@ C {lab_pin.sym} 220 -100 0 1 {name=l24 lab=VSS}
 T {lvt pair, 108 uA a side} 245 -85 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -100 0 0 {name=M2
 W=10
-L=0.15
+L=0.18
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -79,47 +79,10 @@ C {lab_pin.sym} 520 -130 0 1 {name=l25 lab=D1P}
 C {lab_pin.sym} 480 -100 0 0 {name=l26 lab=G1N}
 C {lab_pin.sym} 520 -70 0 1 {name=l27 lab=TAIL1}
 C {lab_pin.sym} 520 -100 0 1 {name=l28 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -50 -100 0 0 {name=M3
-W=9.0
-L=0.15
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} -30 -130 0 1 {name=l29 lab=D1P}
-C {lab_pin.sym} -70 -100 0 0 {name=l30 lab=G1P}
-C {lab_pin.sym} -30 -70 0 1 {name=l31 lab=D1P}
-C {lab_pin.sym} -30 -100 0 1 {name=l32 lab=VSS}
-T {0.88 of the pair, cancels its Cgd} -5 -85 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 750 -100 0 0 {name=M4
-W=9.0
-L=0.15
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 770 -130 0 1 {name=l33 lab=D1N}
-C {lab_pin.sym} 730 -100 0 0 {name=l34 lab=G1N}
-C {lab_pin.sym} 770 -70 0 1 {name=l35 lab=D1N}
-C {lab_pin.sym} 770 -100 0 1 {name=l36 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 350 200 0 0 {name=M5
-W=46.0
+W=69.0
 L=0.5
-nf=10
+nf=14
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -198,43 +161,6 @@ C {lab_pin.sym} 1520 -130 0 1 {name=l69 lab=D2P}
 C {lab_pin.sym} 1480 -100 0 0 {name=l70 lab=G2N}
 C {lab_pin.sym} 1520 -70 0 1 {name=l71 lab=TAIL2}
 C {lab_pin.sym} 1520 -100 0 1 {name=l72 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 950 -100 0 0 {name=M8
-W=10.5
-L=0.15
-nf=6
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 970 -130 0 1 {name=l73 lab=D2P}
-C {lab_pin.sym} 930 -100 0 0 {name=l74 lab=G2P}
-C {lab_pin.sym} 970 -70 0 1 {name=l75 lab=D2P}
-C {lab_pin.sym} 970 -100 0 1 {name=l76 lab=VSS}
-T {0.88 of the pair, cancels its Cgd} 995 -85 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1750 -100 0 0 {name=M9
-W=10.5
-L=0.15
-nf=6
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 1770 -130 0 1 {name=l77 lab=D2N}
-C {lab_pin.sym} 1730 -100 0 0 {name=l78 lab=G2N}
-C {lab_pin.sym} 1770 -70 0 1 {name=l79 lab=D2N}
-C {lab_pin.sym} 1770 -100 0 1 {name=l80 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1350 200 0 0 {name=M10
 W=73.0
 L=0.5
@@ -271,12 +197,12 @@ C {lab_pin.sym} 1950 370 0 1 {name=l100 lab=G3N}
 C {lab_pin.sym} 1950 430 0 1 {name=l101 lab=VCM}
 C {lab_pin.sym} 1930 400 0 0 {name=l102 lab=VSS}
 T {Stage 3} 1950 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 2200 -400 0 0 {name=R11 W=1.41 L=4.68 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2200 -400 0 0 {name=R11 W=1.41 L=3.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2200 -430 0 1 {name=l103 lab=VDDA}
 C {lab_pin.sym} 2200 -370 0 1 {name=l104 lab=OUTB}
 C {lab_pin.sym} 2180 -400 0 0 {name=l105 lab=VSS}
 T {1.33 kohm, 1.2 V limited swing into 65 fF} 2225 -385 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2500 -400 0 0 {name=R12 W=1.41 L=4.68 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2500 -400 0 0 {name=R12 W=1.41 L=3.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2500 -430 0 1 {name=l106 lab=VDDA}
 C {lab_pin.sym} 2500 -370 0 1 {name=l107 lab=OUT}
 C {lab_pin.sym} 2480 -400 0 0 {name=l108 lab=VSS}
@@ -317,47 +243,10 @@ C {lab_pin.sym} 2520 -130 0 1 {name=l113 lab=OUT}
 C {lab_pin.sym} 2480 -100 0 0 {name=l114 lab=G3N}
 C {lab_pin.sym} 2520 -70 0 1 {name=l115 lab=TAIL3}
 C {lab_pin.sym} 2520 -100 0 1 {name=l116 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1950 -100 0 0 {name=M13
-W=14.0
-L=0.15
-nf=8
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 1970 -130 0 1 {name=l117 lab=OUT}
-C {lab_pin.sym} 1930 -100 0 0 {name=l118 lab=G3P}
-C {lab_pin.sym} 1970 -70 0 1 {name=l119 lab=OUT}
-C {lab_pin.sym} 1970 -100 0 1 {name=l120 lab=VSS}
-T {0.88 of the pair, cancels its Cgd} 1995 -85 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2750 -100 0 0 {name=M14
-W=14.0
-L=0.15
-nf=8
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 2770 -130 0 1 {name=l121 lab=OUTB}
-C {lab_pin.sym} 2730 -100 0 0 {name=l122 lab=G3N}
-C {lab_pin.sym} 2770 -70 0 1 {name=l123 lab=OUTB}
-C {lab_pin.sym} 2770 -100 0 1 {name=l124 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2350 200 0 0 {name=M15
-W=194.0
+W=252.2
 L=0.5
-nf=40
+nf=52
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
