@@ -10,8 +10,9 @@ requirements and the plan. Each finding below is a concrete failing case worked
 by hand, the fix that the plan took, and the bench or row of
 ``signoff/wigmat.toml`` that covers it. A second review of the plan added the
 cases R1 to R4, a review of the first whole circuit added R5 to R9, and a
-review of the tester mode, the logic's flow and the model added R10 to R12. Rows
-that are not met yet stand in ``signoff/pending``.
+review of the tester mode, the logic's flow and the model added R10 to R12,
+and a review of the specification as built added R13 to R15. Rows that are not
+met yet stand in ``signoff/pending``.
 
 2 Findings
 ==========
@@ -246,4 +247,33 @@ The findings are listed in the following table.
      - Every block measured inside the extracted core at the nets between
        the blocks, the Gilbert cell's null and slope at five amplitudes.
      - ``model_agreement``
-
+   * - R13
+     - The Gilbert cell's null moves 3.5 deg at \|G\| 0.2 and 6.9 deg at
+       \|G\| 0.1 (model terms, tt, 900 MHz), because the reflected limiter
+       does not switch the Gilbert cell at small samples. A split trimmed to
+       the extracted wiring centres it, and the schematic core is 5.1 deg off
+       at \|G\| 0.2.
+     - serious
+     - The limiter is re-sized from a stage budget of the extracted core
+       (design notes, section 16): neutralisers removed, stage 1 and the
+       output stage given more current. ``limiter_gain`` is met at every
+       corner. ``limiter_swing`` and ``limiter_delay`` are not, and the split
+       keeps its trim, because ``zc_mismatch`` misses with RR equal to RI.
+       Both sets of ``zc_corners`` are recorded in the design notes.
+     - ``limiter_swing`` and ``limiter_gain`` on the extracted core at every
+       corner; ``zc_corners`` and ``zc_mismatch`` on the extracted core in
+       CI and on the schematic core once, outside CI
+   * - R14
+     - Rows on the extracted core are labelled "on the schematic", because
+       the kit buffer on DEC has no layout.
+     - moderate
+     - The kit buffers (buf_2, buf_8) have ``[[cell]]`` entries with the
+       kit's SPICE and ``parasitics = "c"``, so they are simulated with their
+       drawn layouts' capacitance.
+     - the labels of the CI log
+   * - R15
+     - CI takes 31 minutes on a clean clone, over the 30 it aims at.
+     - moderate
+     - The ripple bench's CPU is cut, and the README records the CI run's
+       time.
+     - the CI time in the README

@@ -60,7 +60,7 @@ C {lab_pin.sym} 220 -130 0 1 {name=l21 lab=D1N}
 C {lab_pin.sym} 180 -100 0 0 {name=l22 lab=G1P}
 C {lab_pin.sym} 220 -70 0 1 {name=l23 lab=TAIL1}
 C {lab_pin.sym} 220 -100 0 1 {name=l24 lab=VSS}
-T {lvt pair, 108 uA a side} 245 -85 0 0 0.2 0.2 {}
+T {lvt pair, 157 uA a side, L 0.18 keeps ro at ff_hot} 245 -85 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -100 0 0 {name=M2
 W=10
 L=0.18
@@ -97,7 +97,7 @@ C {lab_pin.sym} 370 170 0 1 {name=l37 lab=TAIL1}
 C {lab_pin.sym} 330 200 0 0 {name=l38 lab=IBIAS}
 C {lab_pin.sym} 370 230 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 370 200 0 1 {name=l40 lab=VSS}
-T {tail, 9.2 times IBIAS} 395 215 0 0 0.2 0.2 {}
+T {tail, 13.8 times IBIAS} 395 215 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 850 100 0 0 {name=C3 model=cap_mim_m3_1 W=10.0 L=10.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 850 70 0 1 {name=l45 lab=D1P}
 C {lab_pin.sym} 850 130 0 1 {name=l46 lab=G2P}
@@ -201,7 +201,7 @@ C {sky130_fd_pr/res_high_po.sym} 2200 -400 0 0 {name=R11 W=1.41 L=3.6 model=res_
 C {lab_pin.sym} 2200 -430 0 1 {name=l103 lab=VDDA}
 C {lab_pin.sym} 2200 -370 0 1 {name=l104 lab=OUTB}
 C {lab_pin.sym} 2180 -400 0 0 {name=l105 lab=VSS}
-T {1.33 kohm, 1.2 V limited swing into 65 fF} 2225 -385 0 0 0.2 0.2 {}
+T {1.0 kohm, 1.15 V limited swing, pole near 1.25 GHz} 2225 -385 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2500 -400 0 0 {name=R12 W=1.41 L=3.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2500 -430 0 1 {name=l106 lab=VDDA}
 C {lab_pin.sym} 2500 -370 0 1 {name=l107 lab=OUT}
@@ -224,7 +224,7 @@ C {lab_pin.sym} 2220 -130 0 1 {name=l109 lab=OUTB}
 C {lab_pin.sym} 2180 -100 0 0 {name=l110 lab=G3P}
 C {lab_pin.sym} 2220 -70 0 1 {name=l111 lab=TAIL3}
 C {lab_pin.sym} 2220 -100 0 1 {name=l112 lab=VSS}
-T {lvt pair, 452 uA a side} 2245 -85 0 0 0.2 0.2 {}
+T {lvt pair, 570 uA a side} 2245 -85 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 -100 0 0 {name=M12
 W=16
 L=0.15
@@ -261,7 +261,7 @@ C {lab_pin.sym} 2370 170 0 1 {name=l125 lab=TAIL3}
 C {lab_pin.sym} 2330 200 0 0 {name=l126 lab=IBIAS}
 C {lab_pin.sym} 2370 230 0 1 {name=l127 lab=VSS}
 C {lab_pin.sym} 2370 200 0 1 {name=l128 lab=VSS}
-T {tail, 38.8 times IBIAS} 2395 215 0 0 0.2 0.2 {}
+T {tail, 50.4 times IBIAS} 2395 215 0 0 0.2 0.2 {}
 T {Bias} -400 560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 700 0 0 {name=M16
 W=5.0

@@ -64,6 +64,14 @@ from.
 | Reference load | 63+j83 ohm (\|G\| 0.6 at 45 deg), 63 ohm in series with 14.68 nH |
 | EN, RST_N, TEST, CODE_IN | through 50 ohm with 200 ps edges |
 
+VDDA and VDDD must be up before the transmitter drives the coupler. The
+bank's switch wells are biased from VDDD, so with the carrier on and VDDD
+still ramping the switch junctions forward-bias: in the supply-ramp loop
+run, whose carrier runs from t = 0 while both supplies ramp from 0 V over
+1 us, the largest junction voltage was +0.355 to +0.372 V over the corners
+(extracted core, schematic bank). With the supplies up the same runs stay
+below -0.05 V. RST_N is held low until both supplies are up.
+
 ## 4 Operation
 
 ### 4.1 The loop

@@ -243,9 +243,8 @@ three rows at once needs both, about 1.2 mA more for the two limiters by
 the tail ratios, which puts the active current near 4.6 mA at tt, on the
 `active_current` limit; or stage nodes with a third of the wiring, which
 means redrawing the limiter with its coupling capacitors and tails beside
-their pairs. The committed sizes are those before E1 to E3;
-`limiter_gain`, `limiter_swing` and `limiter_delay` are pending with their
-extracted figures.
+their pairs. E1 to E3 were not kept. The limiter was then re-sized from a
+stage budget of the extracted core (section 16).
 
 **Redraw of the limiter (E4).** Each stage's tail is drawn as two mirrored
 halves between dummies directly under its own pair row, with the IBIAS diode
@@ -576,3 +575,160 @@ The layout fault cannot reach a bench, because `signoff extract` stops on
 the mismatch before any netlist is written, so its entry runs the
 extraction itself and expects the mismatch message. The same fault is
 caught by lvs in `signoff/wigmat_core.toml`.
+
+## 16 Limiter stage budget and re-sizing
+
+**Stage budget.** The budget below is for the incident limiter at ss_hot,
+taken from the `limiter` bench's deck with an operating point and an AC run
+at 100 and 950 MHz appended (outside CI, extracted core). gm is the pair
+device's, the load is its drop over its drain current, and the gains are
+those of the differential stage nodes. The pole is the single pole that
+gives the phase at 950 MHz, and the node capacitance is the one that puts
+it there with the stage's output resistance (DC gain over gm). Devices are
+the BSIM gate capacitance of every gate on the stage's output nets and the
+junction capacitance of every drain and source on them. Wiring is every
+extracted capacitor on those nets (the stage's drain, the next stage's gate
+and, after stage 3, the Gilbert cell's gates), without the coupling
+capacitor's own fringe and with a capacitor to the other side of the pair
+counted twice. The capacitor plates are the coupling capacitors' metal3
+bottom plates, from the extraction rules' metal3 area and fringe
+capacitance (12.37 aF/um2 and 40.99 aF/um), taken out of the wiring. The
+rest (Miller charge, resistor bodies, the tail) is the difference.
+
+| Stage | gm mS | Load kohm | DC gain dB | Gain at 950 MHz dB | Phase deg | Pole MHz | Node fF | Devices fF | Wiring fF | Plates fF | Rest fF |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1, before | 1.42 | 4.77 | 12.6 | 9.8 | 53.4 | 705 | 75 | 24 | 27 | 3 | 21 |
+| 2, before | 2.04 | 4.60 | 14.6 | 11.2 | 54.2 | 685 | 89 | 31 | 31 | 3 | 24 |
+| 3, before | 4.08 | 1.58 | 13.1 | 8.9 | 52.1 | 740 | 195 | 64 | 97 | 12 | 22 |
+| 1, after | 1.75 | 4.77 | 14.8 | 11.8 | 41.1 | 1089 | 46 | 10 | 21 | 3 | 12 |
+| 2, after | 2.04 | 4.60 | 14.7 | 11.6 | 41.1 | 1088 | 55 | 15 | 24 | 3 | 13 |
+| 3, after | 4.57 | 1.29 | 12.5 | 9.8 | 43.5 | 1002 | 172 | 49 | 94 | 12 | 17 |
+
+Read before the change, the table says that every stage was limited by its
+gain-bandwidth, not by its load: the poles stood near 700 MHz, so a larger
+load bought no gain at 950 MHz. The neutralisers put 11 to 13 fF of
+junction on every stage output. With their gates 0.2 V below their
+drains they were off and coupled only through their overlap, so they gave
+back less Miller charge than their junctions cost. The L 0.15 um pairs lost a
+quarter of the load's gain through their own output conductance (gds
+74 uS against the load's 210 uS at stage 1). The
+output stage carries 195 fF, about half of it the Gilbert cell's gates,
+their coupling and their wiring.
+
+**Change (E5).** The neutralisers are gone; their places in each pair row
+are dummies tied to VSS, so the rows keep their common centroid and
+outline. Stage 1's tail is 1.5 times wider (69 um, 13.8 times IBIAS) and
+its pair is L 0.18 um, which raises its output resistance at ff_hot. The
+output stage's tail is 1.3 times wider (252.2 um, 50.4 times IBIAS) and its
+load 1.3 times shorter (3.6 um), which keeps its swing and moves its pole
+out. The change is in the schematic and the layout scripts, and the core
+passes `signoff run signoff/wigmat_core.toml` (DRC, LVS, extraction and its
+decisions). The active current rises from 3.39 to 4.11 mA at tt (`loop`
+bench, extracted core, outside CI).
+
+**Attempts in this round.** Each is drawn and entered in the schematic,
+and each figure is from `signoff sim signoff/wigmat.toml limiter` at the
+four corners on its extracted core, outside CI. The zero-crossing figure is
+the worst of the 32 `zc_corners` runs.
+
+| Attempt | Change | Gain dB | Swing V | Spread deg | zc_corners deg |
+|---|---|---|---|---|---|
+| E5 | as above (kept) | 28.87 ff_hot | 0.404 ff_hot | 6.15 ss_cold | 4.63 |
+| E6 | E5 and stage 2's pair at L 0.18 um | 29.42 ss_hot | 0.450 ff_hot | 6.50 ss_cold | 5.13 |
+| E7 | E6 and the output stage's tail 1.45 times the old one (281.3 um), its load 3.23 um | 29.41 ss_hot | 0.442 ff_hot | 6.14 ss_cold | not run |
+
+E5 at each corner:
+
+| Corner | Gain dB | Swing V | Spread deg |
+|---|---|---|---|
+| tt | 30.66 | 0.542 | 3.37 |
+| ss_cold | 30.87 | 0.574 | 6.15 |
+| ss_hot | 29.59 | 0.529 | 4.32 |
+| ff_hot | 28.87 | 0.404 | 1.86 |
+
+E5 closes `limiter_gain` at every corner and was kept. E6 gains 0.05 V of
+swing at ff_hot but spreads more and moves the zero crossing further, and
+E7 spends 0.26 mA more for nothing at ss_cold.
+
+**Where the spread comes from.** A run of E5's limiter deck at ss_cold,
+850 MHz, with the zero crossing of every stage node printed (outside CI,
+reflected limiter), gives the change of each stage's delay from |G| 0.2 to
+0.6: stage 1 -1.1 deg, stage 2 -2.8 deg, the coupling into stage 3
++1.2 deg and stage 3 -3.5 deg. Stages 2 and 3 turn from a compressed sine
+into a square over that range. Through a single pole at x = f/fp, a sine is
+delayed by atan(x), while a square crosses zero after x ln(2/(1 + e^(-pi/x)))
+radians. The two differ by 7 deg at x = 1.3, the old stages, and still by
+3.4 deg at x = 0.2. A stage in that transition therefore moves by a share
+of several degrees, whatever its pole. The coupling capacitors lead a sine
+more than a square, which offsets part of it.
+
+**Runs on edited extractions.** To see how far each lever reaches, the
+extracted netlist was edited by script and run in the same limiter deck at
+ss_cold (outside CI). None of these is drawn.
+
+| Edit of the extraction | Gain dB | Swing V | Spread deg |
+|---|---|---|---|
+| before E5, as drawn | 28.24 | 0.414 | 7.20 |
+| before E5, every limiter wiring capacitor deleted | 34.78 | 0.701 | 5.56 |
+| before E5, output stage's tail doubled and load halved (0.9 mA more a limiter) | 29.03 | 0.489 | 3.79 |
+| before E5, stage 1 or stage 2 doubled in the same way | 29.88, 30.01 | 0.475, 0.486 | 7.75, 8.05 |
+| E5, interstage coupling capacitors halved | 29.67 (27.08 at ff_hot) | 0.511 | 4.90 |
+| before E5, edited to E5's tails and loads without the neutralisers and stage 1's L, bias resistors at 0.3 of their length | 28.82 (25.14 at ff_hot) | 0.467 | 4.20 |
+| E5 with stage 2 at L 0.18 um and its tail 1.3 times wider, at ff_hot | 30.15 | 0.467 | 2.49 |
+| E5 with stage 2 at L 0.18 um and the Gilbert cell's devices halved, at ff_hot | 30.12 | 0.461 | 1.67 |
+
+A limiter with no wiring at all still spreads 5.6 deg at ss_cold, so no
+layout can close `limiter_delay`. Doubling the output stage, the one lever
+that halves the spread, costs 1.8 mA for the two limiters against the
+0.49 mA left under the specification's 4.6 mA at tt, and still leaves
+3.8 deg. Raising the coupling corners trades the spread for gain, and at
+ff_hot the gain is then below 28 dB. The swing at ff_hot needs 32.6 dB at
+950 MHz with 14 mV at the input. There the lvt pairs' output conductance
+takes 40 % of the load conductance and the output stage drives the Gilbert
+cell's 170 fF, and the best drawn figure is 0.450 V (E6) and the best
+edited one 0.471 V. `limiter_swing` and `limiter_delay` stay pending with
+E5's figures.
+
+**The split's trim.** RR stays 22.0 um against RI's 25.2 um. With RR equal
+to RI on E5 (drawn, outside CI), `zc_corners` runs from -6.875 to
++7.125 deg and `zc_mismatch` misses with 8.50 deg at 3 sigma (tt, 950 MHz,
+gamma 0.2). The model at tt on E5 (`signoff sim signoff/wigmat.toml model
+--corner tt`, outside CI) names the term that the trim answers. The
+Gilbert cell's null is 3.3 to 3.5 deg at |G| 0.2 and -0.4 to 0.6 deg at
+|G| 0.6, where the split departs by 0.7 to 1.0 deg and the limiters' lags
+differ by 0.3 to 0.7 deg. The model's terms at tt and gamma -0.2 (model
+figures, from `python3 -m wigmat.model sweep` on each parameter set):
+
+| | Error deg | Split deg | Limiter lags deg | Gilbert null deg |
+|---|---|---|---|---|
+| 850 MHz, before E5 | -3.239 | 0.955 | 0.529 | 3.667 |
+| 850 MHz, E5 | -3.126 | 0.985 | 0.638 | 3.471 |
+| 950 MHz, before E5 | -3.476 | 0.631 | 0.743 | 3.367 |
+| 950 MHz, E5 | -3.254 | 0.660 | 0.647 | 3.264 |
+
+The null does not come from the Gilbert cell's own wiring alone. A zc run
+at tt, 850 MHz, gamma 0.2 on E5 (outside CI) gives +3.125 deg as drawn,
++2.125 deg with the Gilbert cell's wiring capacitors deleted and
++0.375 deg with the limiters' wiring capacitors deleted. It follows the
+limiters' wiring, through the reflected limiter's swing at small samples.
+The trim therefore does not hold on the schematic. The `zc_corners`
+conditions on the schematic core (`signoff sim signoff/wigmat.toml zc
+--schematic --samples 0`, E5, outside CI) run from -3.375 to +3.375 deg,
+and differ from the extracted ones by up to 5.25 deg at |G| 0.2 (tt,
+850 MHz).
+
+| Corner, MHz, gamma | Extracted deg | Schematic deg |
+|---|---|---|
+| tt, 850, 0.2 | 3.125 | -2.125 |
+| tt, 850, 0.6 | -0.875 | -0.375 |
+| tt, 950, 0.2 | 3.375 | -1.625 |
+| tt, 950, 0.6 | -1.375 | 0.125 |
+| ss_cold, 850, 0.2 | 1.125 | -3.125 |
+| ss_cold, 950, 0.6 | -1.875 | 0.875 |
+| ss_hot, 950, 0.2 | 1.625 | -1.375 |
+| ss_hot, 950, 0.6 | -4.625 | -1.125 |
+| ff_hot, 850, 0.2 | 4.625 | 0.375 |
+| ff_hot, 950, 0.6 | -2.875 | -3.375 |
+
+The trim stays a trim against the drawn limiters. It is open in
+`signoff/pending` until the reflected limiter limits its smallest sample.
