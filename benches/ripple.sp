@@ -10,7 +10,7 @@ WIGMAT ripple bench
 .include $ROOT/build/netlist/wigmat_core.spice
 
 * ============================================================================
-* One decision per run at 110 ns, so the ripple has run a whole period
+* One decision per run at 110 ns, after the ripple's first rising edge
 * ============================================================================
 ven en_open 0 pulse(0 {vdd} 109.9n 200p 200p 20n 200n)
 ren en_open EN 50
@@ -41,6 +41,11 @@ let bounce = 0
 let undecided = 0
 * DEC is read 3.9 ns after EN rises, as in the zc bench
 let search_stop = 114e-9
+
+* Steps of up to 50 ps, 22 a carrier period, against 20 ps in the zc bench:
+* at 20 ps the 63 decisions overran the bench's CPU budget. Three crossings
+* at tt moved by 0.04 deg or less; at 60 ps one of them moved by 0.11 deg.
+set search_step_limit = 50p
 
 let case = 0
 while case < 9

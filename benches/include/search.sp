@@ -6,6 +6,11 @@
 * of each run, s), undecided, bounce and track_bounce (1 keeps the largest
 * VSS swing in bounce). Leaves the crossing in delta_now. Each decision starts
 * again from the operating point and reads DEC 0.1 ns before the run ends.
+* The variable search_step_limit, if set, caps the time step (20 ps if not).
+
+if $?search_step_limit = 0
+  set search_step_limit = 20p
+end
 
 let delta_now = 0
 let step = 8
@@ -14,7 +19,7 @@ let search_at = search_stop - 1e-10
 while index < 7
   alterparam delta = $&delta_now
   reset
-  tran 20p $&search_stop 0 20p
+  tran 20p $&search_stop 0 $search_step_limit
   meas tran dec_level find v(DEC) at=$&search_at
   meas tran supply_level find v(VDDA) at=$&search_at
   let share = dec_level / supply_level
