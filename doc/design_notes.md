@@ -430,14 +430,14 @@ passives at 27 C: ss_rclow_low and ss_rclow_high (ss with low res and cap,
 1.71 and 1.89 V), ff_rchigh_low and ff_rchigh_high (ff with high res and
 cap, 1.71 and 1.89 V). The limiter bench drives the extracted core; the
 Gilbert, latch, bank and start-up benches hold their schematic blocks. The
-table is `build/crossings.md` of the run of 2026-12-22, as written by
-`wigmat/crossings.py`:
+table is `build/crossings.md` of the run of 2026-12-22 after the limiter's
+re-sizing of section 16 (E5), as written by `wigmat/crossings.py`:
 
 | Row | Limit | ss_cold_high | ff_hot_low | ff_cold_low | ss_rclow_low | ss_rclow_high | ff_rchigh_low | ff_rchigh_high | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| limiter_gain | at least 28 dB | 29.4 | 27.2 | 28.2 | 29.8 | 30.8 | 26.3 | 27.4 | missed at ff_hot_low, ff_rchigh_low, ff_rchigh_high |
-| limiter_swing | at least 0.6 V | 0.467 | 0.332 | 0.36 | 0.435 | 0.488 | 0.353 | 0.396 | missed at ss_cold_high, ff_hot_low, ff_cold_low, ss_rclow_low, ss_rclow_high, ff_rchigh_low, ff_rchigh_high |
-| limiter_delay | at most 1.5 deg | 7.45 | 1.34 | 0.967 | 3.49 | 3.6 | 2.1 | 2.12 | missed at ss_cold_high, ss_rclow_low, ss_rclow_high, ff_rchigh_low, ff_rchigh_high |
+| limiter_gain | at least 28 dB | 31.7 | 28.2 | 29.5 | 30.4 | 31.1 | 29 | 29.8 | met |
+| limiter_swing | at least 0.6 V | 0.627 | 0.374 | 0.422 | 0.471 | 0.512 | 0.487 | 0.531 | missed at ff_hot_low, ff_cold_low, ss_rclow_low, ss_rclow_high, ff_rchigh_low, ff_rchigh_high |
+| limiter_delay | at most 1.5 deg | 6.26 | 1.83 | 1.67 | 2.74 | 2.78 | 2.57 | 2.62 | missed at ss_cold_high, ff_hot_low, ff_cold_low, ss_rclow_low, ss_rclow_high, ff_rchigh_low, ff_rchigh_high |
 | gilbert_slope | at least 4 mV/deg | 7.17 | 5.58 | 5.24 | 5.51 | 5.51 | 7.18 | 7.18 | met |
 | gilbert_headroom | at least 0 V | 0.144 | 0.111 | 0.148 | 0.127 | 0.127 | 0.131 | 0.131 | met |
 | filter_settle | at most 40 ns | 21.7 | 13.9 | 13.3 | 13.3 | 13.3 | 22.3 | 22.3 | met |
@@ -449,11 +449,14 @@ table is `build/crossings.md` of the run of 2026-12-22, as written by
 | bias_startup | at most 2 us | 0.851 | 0.853 | 0.891 | 0.885 | 0.849 | 0.85 | 0.845 | met |
 
 Every block but the limiter holds its rows at every crossing. The limiter
-misses there as it does at the locked corners (section 8): its gain falls
-below 28 dB with fast transistors and the spread is worst with slow
-transistors at -20 C (7.45 deg at ss_cold_high, against 7.20 deg at
-ss_cold). No crossing makes a block stop working; ss_cold_high is the worst
-case for the limiter's spread and would be the one to lock.
+now meets its gain at every crossing, 28.2 dB at ff_hot_low being the
+lowest, and misses its swing and spread there as it does at the locked
+corners (section 16). The spread is worst with slow transistors at -20 C
+(6.26 deg at ss_cold_high, against 6.15 deg at ss_cold), where the swing,
+0.627 V, is met. No crossing makes a block stop working. ss_cold_high is the
+worst case for the limiter's spread and would be the one to lock; its
+limiter rows are listed in `signoff/pending` with those of the locked
+corners.
 
 ## 12 Tester mode and the counter's reset
 
