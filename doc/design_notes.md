@@ -675,13 +675,16 @@ ss_cold (outside CI). None of these is drawn.
 | before E5, every limiter wiring capacitor deleted | 34.78 | 0.701 | 5.56 |
 | before E5, output stage's tail doubled and load halved (0.9 mA more a limiter) | 29.03 | 0.489 | 3.79 |
 | before E5, stage 1 or stage 2 doubled in the same way | 29.88, 30.01 | 0.475, 0.486 | 7.75, 8.05 |
+| E5, every limiter wiring capacitor deleted | 34.84 (31.83 at ff_hot) | 0.828 (0.576 at ff_hot) | 7.77 (2.61 at ff_hot) |
+| E5, every limiter wiring capacitor deleted and the output stage doubled | 34.68 (30.88 at ff_hot) | 0.902 (0.515 at ff_hot) | 5.78 (2.20 at ff_hot) |
 | E5, interstage coupling capacitors halved | 29.67 (27.08 at ff_hot) | 0.511 | 4.90 |
 | before E5, edited to E5's tails and loads without the neutralisers and stage 1's L, bias resistors at 0.3 of their length | 28.82 (25.14 at ff_hot) | 0.467 | 4.20 |
 | E5 with stage 2 at L 0.18 um and its tail 1.3 times wider, at ff_hot | 30.15 | 0.467 | 2.49 |
 | E5 with stage 2 at L 0.18 um and the Gilbert cell's devices halved, at ff_hot | 30.12 | 0.461 | 1.67 |
 
-A limiter with no wiring at all still spreads 5.6 deg at ss_cold, so no
-layout can close `limiter_delay`. Doubling the output stage, the one lever
+A limiter with no wiring at all still spreads 5.6 deg at ss_cold before E5
+and 7.8 deg after it, and E5 without wiring still swings only 0.576 V at
+ff_hot, so no layout can close `limiter_delay` or `limiter_swing`. Doubling the output stage, the one lever
 that halves the spread, costs 1.8 mA for the two limiters against the
 0.49 mA left under the specification's 4.6 mA at tt, and still leaves
 3.8 deg. Raising the coupling corners trades the spread for gain, and at
