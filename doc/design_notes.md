@@ -368,6 +368,20 @@ now integrates with Gear, which damps the trapezoidal ringing of the bond
 wires at the ripple edges; all four corners then ran, with a shift of
 0.25 deg (`signoff sim signoff/wigmat.toml ripple`, extracted core).
 
+**Ripple bench over its CPU budget.** Its 63 decisions took 5.1 to 5.8 min
+of CPU at tt with 20 ps steps (one ngspice thread; the 9.4 min recorded
+before came from runs with ngspice's default of two threads). The ripple
+search now caps its steps at 50 ps, about 22 to a carrier period, and the
+zc search keeps 20 ps. Three crossings at tt narrowed to 1/256 deg moved
+by 0.04 deg or less between 20 and 50 ps, and one moved by 0.11 deg at
+60 ps. The bench took 165 s of CPU at tt with the same printed figures at
+tt and ff_hot (error 3.125 and 3.625 deg, shift 0.25 deg), while single
+cases moved by one 0.25 deg step (outside CI, before the limiter's
+re-sizing). The crossings lie within about 0.03 deg of the search's grid
+in several cases, so `shift_deg` can read 0, 0.25 or 0.5 deg from numerics
+alone. One ripple run peaked at 1.65 GB of memory against 92 MB for a
+single decision; the growth with each decision's `reset` was not traced.
+
 **Per-width resistor models.** Magic extracts res_high_po as the kit's
 per-width devices (`res_high_po_0p35`, `_1p41`, `_5p73`), whose models read
 about 12 % higher for 0.35 um than the generic res_high_po of the
