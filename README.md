@@ -71,7 +71,7 @@ below counts falling edges of EN and is checked by the logic bench.
 | TEST falls | the last load is at the 2nd falling edge; counting resumes at the 3rd |
 | CODE_IN | must be stable from 10 ns before to 10 ns after each falling edge |
 | EN rising edge | the latch decides; near the crossing the drawn latch took 1.9 ns to resolve in a tt run outside CI (design notes, section 9) |
-| EN falling edge | CODE steps and the bank switches; the next decision is 50 ns later, and the filter settles to 1 deg within 22.9 ns at every corner (schematic Gilbert bench, CI run on 81d7154) |
+| EN falling edge | CODE steps and the bank switches; the next decision is 50 ns later, and the filter settles to 1 deg within 22.9 ns at every corner (schematic Gilbert bench, CI run on 4cc82f1) |
 
 A release of RST_N within 1 ns of a falling edge counts from that edge or
 the next. The counter's timing after the stock OpenROAD flow is in the
@@ -80,60 +80,70 @@ results below.
 ## 3 Results
 
 The figures below come from the whole `signoff run signoff/wigmat.toml` in
-the CI run of 2026-12-22 on commit 81d7154 (`.ci/run` on a clean clone,
-section 4), which ended SIGNOFF OPEN with every failed row in
+the CI run of 2026-12-22 on commit 4cc82f1 (`.ci/run` on a clean clone with
+an empty HOME, section 4), which ended SIGNOFF OPEN with every failed row in
 `signoff/pending`. The detector core is drawn (design notes, section 9), and
 every bench that instantiates `wigmat_core` simulates its extraction. The
-Source column says which rows rest on the extracted core, which on
-schematics alone and which on the model. signoff labels every row "on the
-schematic", and its notes name the cells that each bench simulates without a
-layout: the kit buffers everywhere, and the bank, bias, Gilbert and latch
-blocks in their own benches. The corners are tt (1.80 V, 27 C), ss_cold
-(1.71 V, -20 C), ss_hot (1.71 V, 85 C) and ff_hot (1.89 V, 85 C), with slow
-and fast passives at the ss and ff corners. The worst value over the
-corners is given. The datasheet (`doc/datasheet.md`) gives minimum, typical
-and maximum.
+kit buffers are simulated from the kit's SPICE with their drawn layouts'
+capacitance, so the Source column follows signoff's own label. A row that
+signoff labels without "on the schematic" is marked extracted. A row that it
+labels "on the schematic" names the cells that its notes list as simulated
+without a layout: the bank in the loop and tester benches, and the bias,
+Gilbert and latch blocks in their own benches. The corners are tt (1.80 V,
+27 C), ss_cold (1.71 V, -20 C), ss_hot (1.71 V, 85 C) and ff_hot (1.89 V,
+85 C), with slow and fast passives at the ss and ff corners. The worst value
+over the corners is given. The datasheet (`doc/datasheet.md`) gives minimum,
+typical and maximum.
 
 The locked rows of the specification:
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Zero-crossing error, 3 sigma of 20 mismatch samples, \|G\| 0.2 | within 8 deg | -7.19 deg | tt, 950 MHz, gamma -0.2 | extracted core | met |
-| Zero-crossing error over corners, \|G\| 0.2 to 0.6 | within 8 deg | -7.63 deg | ss_hot, 950 MHz, gamma 0.6 | extracted core | met |
-| Zero-crossing error, mismatch (stretch) | within 4 deg | -7.19 deg | tt | extracted core | missed, in pending |
-| Zero-crossing error, corners (stretch) | within 4 deg | -7.63 deg | ss_hot | extracted core | missed, in pending |
-| Shift under 100 mV, 10 MHz supply ripple | 2 deg | 0.25 deg | every corner | extracted core | met |
-| Loop settling from code 0, 63+j83 ohm, typical | 16 periods | 7 | tt | extracted core | met |
-| Loop settling from code 0, every corner | 16 periods | 8 | ff_hot | extracted core | met |
-| \|G\| at both dither codes | 0.35 | 0.237 | ss_cold | extracted core | met |
-| Active current, VDDA plus VDDD | 4.6 mA | 3.39 mA | tt | extracted core, counter from the flow | met |
-| Decision flips in one tester-mode sweep | exactly 1 | 1 | every corner | extracted core | met |
+| Zero-crossing error, 3 sigma of 20 mismatch samples, \|G\| 0.2 | within 8 deg | 7.66 deg | tt, 950 MHz, gamma 0.2 | extracted | met |
+| Zero-crossing error over corners, \|G\| 0.2 to 0.6 | within 8 deg | 4.63 deg | ss_hot, 950 MHz, gamma -0.6 | extracted | met |
+| Zero-crossing error, mismatch (stretch) | within 4 deg | 7.66 deg | tt | extracted | missed, in pending |
+| Zero-crossing error, corners (stretch) | within 4 deg | 4.63 deg | ss_hot | extracted | missed, in pending |
+| Shift under 100 mV, 10 MHz supply ripple | 2 deg | 0.25 deg | every corner | extracted | met |
+| Loop settling from code 0, 63+j83 ohm, typical | 16 periods | 7 | tt | schematic bank | met |
+| Loop settling from code 0, every corner | 16 periods | 8 | ff_hot | schematic bank | met |
+| \|G\| at both dither codes | 0.35 | 0.237 | ss_cold | schematic bank | met |
+| Active current, VDDA plus VDDD | 4.6 mA | 4.11 mA | tt | schematic bank, counter from the flow | met |
+| Decision flips in one tester-mode sweep | exactly 1 | 1 | every corner | schematic bank | met |
 | Lowest bank Q over 16 codes | 10 | 12.1 | ss_hot | schematic | met |
 | Lowest bank Q (stretch) | 15 | 12.1 | ss_hot | schematic | missed, in pending |
-| Largest switch junction forward voltage | 0 V | -0.064 V | ss_cold | schematic | met |
+| Largest switch junction forward voltage | 0 V | -0.065 V | ss_cold | schematic | met |
 | Reference within 5 % after the supply ramp | 2 us | 0.85 us | tt | schematic | met |
-| Model against transistors | 2 deg | 0.48 deg | ff_hot | model and extracted core | met |
+| Model against transistors | 2 deg | 0.46 deg | tt | model, schematic latch | met |
 | Logic bench failures | 0 | 0 of 5510 checks | Icarus | RTL | met |
 | Setup slack, slow and fast corners, 5 % derate | 0 ns | 0.49 ns | slow | stock flow | met |
 | Hold slack, slow and fast corners, 5 % derate | 0 ns | 0.12 ns | fast | stock flow | met |
 | Routing and antenna violations | 0 | 0 | | stock flow | met |
 
-The project's own rows in the same run:
+In the loop and tester rows the core is its extraction and the bank its
+schematic. The project's own rows in the same run:
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Model's predicted zero-crossing error | within 8 deg | -7.71 deg | ss_hot, 950 MHz, gamma 0.6 | model | met |
-| Loop at 850 and 950 MHz, settling | 16 periods | 8 | tt and ff_hot | extracted core | met |
-| Loop at 850 and 950 MHz, dither \|G\| | 0.35 | 0.260 | ss_hot, 950 MHz | extracted core | met |
-| Loop on 63-j83 ohm, dither \|G\| | 0.35 | 0.053 | tt | extracted core | met |
-| Loop after a 1 us supply ramp | 16 periods | 8 | ff_hot | extracted core | met |
-| Limiter gain at 950 MHz | 28 dB | 26.7 dB | ss_hot | extracted core | pending |
-| Limiter swing at the smallest sample | 0.6 V | 0.366 V | ff_hot | extracted core | pending |
-| Limiter delay spread over the samples | 1.5 deg | 7.20 deg | ss_cold | extracted core | pending |
+| Model's predicted zero-crossing error | within 8 deg | -4.77 deg | ss_hot | model, schematic latch | met |
+| Loop at 850 and 950 MHz, settling | 16 periods | 8 | tt, 850 MHz | schematic bank | met |
+| Loop at 850 and 950 MHz, dither \|G\| | 0.35 | 0.260 | ss_hot, 950 MHz | schematic bank | met |
+| Loop on 63-j83 ohm, dither \|G\| | 0.35 | 0.053 | tt | schematic bank | met |
+| Loop after a 1 us supply ramp | 16 periods | 8 | ff_hot | schematic bank | met |
+| Limiter gain at 950 MHz | 28 dB | 28.87 dB | ff_hot | extracted | met |
+| Limiter swing at the smallest sample | 0.6 V | 0.404 V | ff_hot | extracted | missed, in pending |
+| Limiter delay spread over the samples | 1.5 deg | 6.15 deg | ss_cold | extracted | missed, in pending |
 | Latch offset, 3 sigma of 20 samples | 8 mV | -7.14 mV | tt | schematic | met |
 | Bank oxide voltage | 1.95 V | 1.933 V | ff_hot | schematic | met |
-| Bank junction and oxide, 12.5 ohm antenna, 950 MHz | 0 V, 1.95 V | -0.032 V, 1.933 V | ss_cold, ff_hot | schematic | met |
+| Bank junction and oxide, 12.5 ohm antenna, 950 MHz | 0 V, 1.95 V | -0.033 V, 1.933 V | ss_cold, ff_hot | schematic | met |
 | Detector slope, headroom, filter settling and residue | | all met | | schematic | met |
+
+The limiter was re-sized from a stage budget of the extracted core (design
+notes, section 16). Its gain is now met at every corner and crossing. Its
+swing and delay spread stay pending after seven recorded attempts on the
+extracted core, with runs that show them out of reach of the layout and of
+the current left under the 4.6 mA limit. The split keeps its trim of RR
+against RI, listed in `signoff/pending`, because `zc_mismatch` misses
+without it.
 
 The four planted faults of `signoff/wigmat.toml` were each caught in the
 same run (design notes, section 15). The drawn core alone is judged by
@@ -144,60 +154,51 @@ core (`core_decisions`, none wrong), and the planted layout fault, caught by
 lvs.
 
 The loop bench printed the active current at every corner (extracted core,
-with the counter's 7.8 uA from the flow's power report at 10 MHz): 3.39 mA
-at tt, 2.56 mA at ss_cold, 3.23 mA at ss_hot and 4.71 mA at ff_hot. The
-specification sets the current at tt only. The bias cell scales the limiter
-tails with the resistors, which makes ff_hot the highest.
+schematic bank, with the counter's 7.8 uA from the flow's power report at
+10 MHz): 4.11 mA at tt, 3.11 mA at ss_cold, 3.90 mA at ss_hot and 5.71 mA at
+ff_hot. The specification sets the current at tt only. The bias cell scales
+the limiter tails with the resistors, which makes ff_hot the highest.
 
 Notes on the runs:
 
-- The bank, latch and Gilbert benches hold their blocks alone and stay on
-  the schematic; the bank is not drawn.
+- The bank, latch, Gilbert and bias benches hold their blocks alone and
+  stay on the schematic; the bank is not drawn.
 - The supply-ramp loop bench printed a junction figure of +0.355 to
-  +0.372 V over the corners, against -0.056 to -0.189 V in every loop,
+  +0.372 V over the corners, against -0.056 to -0.190 V in every loop,
   band, capacitive-load and tester run with the supplies up. The carrier
   runs from t = 0 in that bench while VDDD ramps from 0 V, so the figure
   comes from the unpowered part of the ramp, where the bank is not biased.
-  No row judges it.
+  No row judges it, and the datasheet's application circuit asks for the
+  supplies before the carrier.
 - The zc, ripple and core benches read DEC 3.9 ns after EN, because in a
   tt run near the crossing, outside CI, the drawn latch took 1.9 ns to
   reach the rail (design notes, section 9).
 
-One run of each bench at one corner took the user CPU time below, measured
-on 2026-12-22 with `time` around `signoff sim` while other runs shared the
-machine. ngspice ran two threads of its own although OMP_NUM_THREADS was 1,
-so the figures hold both. The zc, ripple and loop figures are those of the
-previous records, from the same decks. The ripple bench is over its 5 min
-budget in CPU time (its wall time is 4.9 min) and the loop bench is over
-its 3 min budget in a loaded run.
+Each bench's CPU time at tt is given below, from one `signoff sim` of that
+bench alone on an otherwise idle machine on 2026-12-23, in the CI clone of
+commit 4cc82f1 (`/usr/bin/time` around the command, user plus system, one
+ngspice thread).
 
 | Bench | CPU | Budget |
 |---|---|---|
-| zc on the extracted core (one search, 7 decisions), tt | 31 s idle, 51 s loaded | 60 s |
-| ripple on the extracted core (9 searches), tt | 9.4 min idle (4.9 min wall) | 5 min |
-| loop on the extracted core, tt | 3.8 min loaded | 3 min |
-| tester on the extracted core, through tester mode, tt and ss_cold | 2.6 and 2.7 min | 3 min |
-| model (block runs and eight searches), ss_hot | 3.9 min (3.8 min at tt with the earlier 30 ns sweep segments) | 5 min a corner |
-| logic (Icarus), `signoff sim` of the bench | 0.8 s wall | 1 min |
-| flow (stock OpenROAD flow, two cores, and timing at three corners), CI run on 81d7154 | 71 s CPU, 63 s wall for the flow | 10 min |
+| zc on the extracted core (one search, 7 decisions) | 27 s | 60 s |
+| ripple on the extracted core (9 searches) | 2.9 min | 5 min |
+| loop on the extracted core | 3.4 min | 3 min |
+| tester on the extracted core, through tester mode | 2.9 min | 3 min |
+| model (block runs and eight searches) | 3.5 min | 5 min a corner |
+| logic (Icarus) | 1.5 s | 1 min |
+| flow (stock OpenROAD flow, two cores, and timing at three corners) | 66 s (54 s wall) | 10 min |
 
-That CI run (`.ci/run` on a clean clone of commit 81d7154 with an empty
-HOME, eight cores, 2026-12-22) took 2085 s of wall time, within the
-45 minutes allowed but over the 30 minutes that CI aims at. The
-specification check of `signoff/wigmat.toml` took 1461 s and its four
-planted faults 535 s; `signoff/wigmat.toml` ended SIGNOFF OPEN with the
-figures above, `signoff/wigmat_core.toml` ended SIGNOFF PASS (its specification check 53 s, its fault 11 s), and
-148 Python tests passed. A second CI run in the same way on commit 252d132,
-which adds the documents, the datasheet's curves and their script and tests,
-and a comment in a model deck, took 1810 s (specification check 1289 s,
-faults 446 s) and gave the same figures for every row. It also ended
-SIGNOFF OPEN for `signoff/wigmat.toml` and SIGNOFF PASS for
-`signoff/wigmat_core.toml`, and 151 Python tests passed. The last CI run,
-on commit d6d83a1 after a review that shares the sample returns and the
-filter's output network between decks and simplifies the model and logic
-bench code, took 2212 s (specification check 1518 s, faults 592 s), gave
-the same figures for every row, ended the same way, and 154 Python tests
-passed. The run times vary with the load of the machine.
+The loop bench is over its budget by 0.4 min: it runs 2.45 us of the
+extracted core and the bank at steps of at most 20 ps. The ripple search's
+cap of 50 ps (design notes, section 9) was not tried on it.
+
+The CI run (`.ci/run` on a clean clone of commit 4cc82f1 with an empty
+HOME, eight cores, 2026-12-22) took 1650 s of wall time, within the 30
+minutes that CI aims at. The specification check of `signoff/wigmat.toml`
+took 1100 s and its four planted faults 450 s, the specification check of
+`signoff/wigmat_core.toml` 65 s and its fault 11 s, and 154 Python tests
+passed.
 
 ## 4 Commands
 

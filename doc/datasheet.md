@@ -69,8 +69,9 @@ bank's switch wells are biased from VDDD, so with the carrier on and VDDD
 still ramping the switch junctions forward-bias: in the supply-ramp loop
 run, whose carrier runs from t = 0 while both supplies ramp from 0 V over
 1 us, the largest junction voltage was +0.355 to +0.372 V over the corners
-(extracted core, schematic bank). With the supplies up the same runs stay
-below -0.05 V. RST_N is held low until both supplies are up.
+(extracted core, schematic bank). With the supplies up, the loop, band,
+capacitive-load and tester runs stay at -0.056 V or below. RST_N is held
+low until both supplies are up.
 
 ## 4 Operation
 
@@ -117,7 +118,7 @@ once (section 5.2).
 
 ## 5 Electrical characteristics
 
-Every figure below comes from the CI run of 2026-12-22 on commit 81d7154
+Every figure below comes from the CI run of 2026-12-22 on commit 4cc82f1
 (`signoff run signoff/wigmat.toml`, section 8), unless another run is
 named. The locked corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -20 C),
 ss_hot (1.71 V, 85 C) and ff_hot (1.89 V, 85 C), with slow passives at the
@@ -132,10 +133,10 @@ The detector's figures are given in the following table.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Zero-crossing error | resistive load, \|G\| 0.2 and 0.6 both sides, 850 and 950 MHz | -7.63 | -3.13 to 3.13 | 7.13 | deg | extracted |
-| Zero-crossing error, 3 sigma of 20 mismatch samples | tt, \|G\| 0.2 both sides, 850 and 950 MHz | -7.19 | | 6.45 | deg | extracted |
+| Zero-crossing error | resistive load, \|G\| 0.2 and 0.6 both sides, 850 and 950 MHz | -4.63 | -2.88 to 3.38 | 4.63 | deg | extracted |
+| Zero-crossing error, 3 sigma of 20 mismatch samples | tt, \|G\| 0.2 both sides, 850 and 950 MHz | -7.18 | | 7.66 | deg | extracted |
 | Shift under supply ripple | 100 mV pp, 10 MHz square, 1 ns edges, every EN phase, 900 MHz, \|G\| 0.2 | | 0.25 | 0.25 | deg | extracted |
-| VSS bounce under that ripple | | 19.0 | 19.5 | 20.8 | mV | extracted |
+| VSS bounce under that ripple | | 18.3 | 19.2 | 20.8 | mV | extracted |
 | Detector slope at the latch input | | 5.58 | 6.38 | 7.73 | mV/deg | schematic |
 | Filter settling to 1 deg after a phase step | | 13.9 | 17.7 | 22.9 | ns | schematic |
 | Residue at twice the carrier | | 0.050 | 0.088 | 0.139 | deg | schematic |
@@ -158,7 +159,7 @@ figures are given in the following table.
 | \|G\| at the dither codes, 63-j83 ohm antenna | 900 MHz | 0.035 | 0.053 | 0.053 | | extracted |
 | Settling after a 1 us supply ramp, from reset | 900 MHz | 6 | 7 | 8 | EN periods | extracted |
 | Decision flips in a tester sweep of codes 0 to 15 | 900 MHz | 1 | 1 | 1 | | extracted |
-| Largest bank junction forward voltage over the tester run | sweep, then jumps 15 to 0 to 15 | -0.134 | -0.104 | -0.067 | V | extracted core, schematic bank |
+| Largest bank junction forward voltage over the tester run | sweep, then jumps 15 to 0 to 15 | -0.131 | -0.103 | -0.068 | V | extracted core, schematic bank |
 | Largest bank gate-oxide voltage over the tester run | sweep, then jumps 15 to 0 to 15 | 1.68 | 1.78 | 1.87 | V | extracted core, schematic bank |
 
 Settling counts every period from the first decision, the periods in which
@@ -173,7 +174,7 @@ no current in the simulation.
 
 | Corner | tt | ss_cold | ss_hot | ff_hot | Unit | Source |
 |---|---|---|---|---|---|---|
-| Active current | 3.39 | 2.56 | 3.23 | 4.71 | mA | extracted core, schematic bank |
+| Active current | 4.11 | 3.11 | 3.90 | 5.71 | mA | extracted core, schematic bank |
 
 The specification sets the active current at tt (4.6 mA or less). The
 bias cell scales the limiter tails with the resistors, which makes ff_hot
@@ -186,12 +187,12 @@ The bank is not drawn, so every figure is from its schematic.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Lowest Q over the 16 codes | | 12.1 | 21.1 | 24.7 | | schematic |
+| Lowest Q over the 16 codes | | 12.1 | 20.9 | 24.9 | | schematic |
 | Capacitance at code 0 | | 0.444 | 0.495 | 0.550 | pF | schematic |
 | Capacitance at code 15 | | 1.95 | 2.21 | 2.47 | pF | schematic |
-| Largest junction forward voltage | stepping 0 to 15 and back | -0.120 | -0.100 | -0.064 | V | schematic |
+| Largest junction forward voltage | stepping 0 to 15 and back | -0.115 | -0.100 | -0.065 | V | schematic |
 | Largest gate-oxide voltage | | 1.74 | 1.84 | 1.93 | V | schematic |
-| Largest junction forward voltage, 12.5 ohm antenna | 950 MHz | -0.080 | -0.062 | -0.032 | V | schematic |
+| Largest junction forward voltage, 12.5 ohm antenna | 950 MHz | -0.079 | -0.061 | -0.033 | V | schematic |
 
 ### 5.5 Counter
 
@@ -217,9 +218,9 @@ figures are given in the following table.
 
 | Parameter | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|
-| Largest difference between model and transistors | 0.28 | 0.40 | 0.48 | deg | model and extracted |
-| Largest predicted zero-crossing error, magnitude | 3.48 | 3.48 | 7.71 | deg | model |
-| Decision noise, rms (estimate from .noise) | 0.040 | 0.040 | 0.043 | deg | model |
+| Largest difference between model and transistors | 0.31 | 0.46 | 0.46 | deg | model and extracted |
+| Largest predicted zero-crossing error, magnitude | 2.20 | 3.25 | 4.77 | deg | model |
+| Decision noise, rms (estimate from .noise) | 0.036 | 0.038 | 0.040 | deg | model |
 
 The noise is an estimate: ngspice has no periodic noise analysis, and
 `.noise` runs with the core at rest, where the Gilbert cell is balanced
@@ -261,26 +262,28 @@ The drawn detector core is shown below (Magic, from the scripts in
 
 ## 7 Figures not met
 
-Three rows of the project's own block targets are not met on the
-extracted core. They stand in `signoff/pending` with their attempts in the
-design notes.
+Two rows of the project's own block targets are not met on the extracted
+core. They stand in `signoff/pending` with their attempts in the design
+notes.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| Limiter gain at 950 MHz | at least 28 dB | 26.7 dB | ss_hot |
-| Limiter swing at the smallest sample | at least 0.6 V | 0.366 V | ff_hot |
-| Limiter delay spread over the samples | at most 1.5 deg | 7.20 deg | ss_cold |
+| Limiter swing at the smallest sample | at least 0.6 V | 0.404 V | ff_hot |
+| Limiter delay spread over the samples | at most 1.5 deg | 6.15 deg | ss_cold |
 
-Each stage node of the drawn limiters carries 20 to 25 fF of wiring, as
-much as its devices, so the stage poles fall near the carrier. The
-specification's zero-crossing rows are met in spite of it.
+The stages of the drawn limiters have their poles near 1 GHz, so a stage
+that turns from a compressed sine into a square between |G| 0.2 and 0.6
+moves its delay by several degrees, and at ff_hot the gain at 950 MHz does
+not limit the 14 mV sample fully. The specification's zero-crossing rows
+are met in spite of it, with the split's resistors RR and RI trimmed
+against the drawn limiters (RR 22.0 um, RI 25.2 um).
 
 The stretch rows are not met either. They gate nothing.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| Zero-crossing error, 3 sigma | within 4 deg | -7.19 deg | tt, 950 MHz, gamma -0.2 | extracted |
-| Zero-crossing error over corners | within 4 deg | -7.63 deg | ss_hot, 950 MHz, gamma 0.6 | extracted |
+| Zero-crossing error, 3 sigma | within 4 deg | 7.66 deg | tt, 950 MHz, gamma 0.2 | extracted |
+| Zero-crossing error over corners | within 4 deg | 4.63 deg | ss_hot, 950 MHz, gamma -0.6 | extracted |
 | Bank Q | at least 15 | 12.1 | ss_hot | schematic |
 
 ## 8 Verification

@@ -665,7 +665,7 @@ E5 at each corner:
 
 E5 closes `limiter_gain` at every corner and was kept. E6 gains 0.05 V of
 swing at ff_hot but spreads more and moves the zero crossing further, and
-E7 spends 0.26 mA more for nothing at ss_cold.
+E7 spends about 0.26 mA more (by its tail ratio) for no gain at ss_cold.
 
 **Where the spread comes from.** A run of E5's limiter deck at ss_cold,
 850 MHz, with the zero crossing of every stage node printed (outside CI,
