@@ -136,8 +136,9 @@ proc limiter::rails {width} {
 # Order: dummy, inner dummy, pair P, pair N, inner dummy, then the mirror
 # image. P devices take their gate from the top bus, N devices from the bottom
 # one. The inner dummies are shorted to VSS: as drain-to-gate neutralisers
-# their junctions loaded the stage nodes more than they relieved them. The drain buses run on to the next column. Returns a dict of the row's
-# edges, bus heights and centre.
+# their junctions loaded the stage nodes more than they relieved them. The
+# drain buses run on to the next column. Returns a dict of the row's edges,
+# bus heights and centre.
 proc limiter::pair_row {stage x_start} {
     variable pair_w
     variable pair_nf
@@ -156,16 +157,16 @@ proc limiter::pair_row {stage x_start} {
 
     set k [expr {$stage - 1}]
     set finger_pair    [snap [expr {[lindex $pair_w $k] / [lindex $pair_nf $k]}]]
-    set finger_dummy [snap [expr {[lindex $dummy_w $k] / [lindex $dummy_nf $k]}]]
+    set finger_dummy   [snap [expr {[lindex $dummy_w $k] / [lindex $dummy_nf $k]}]]
     set half_pair      [expr {[lindex $pair_nf $k] / 2}]
-    set half_dummy   [expr {[lindex $dummy_nf $k] / 2}]
+    set half_dummy     [expr {[lindex $dummy_nf $k] / 2}]
 
     set half [list \
-        [list dummy     $finger_dummy $half_dummy] \
-        [list dummy     $finger_dummy $half_dummy] \
+        [list dummy     $finger_dummy   $half_dummy] \
+        [list dummy     $finger_dummy   $half_dummy] \
         [list pair_p    $finger_pair    $half_pair] \
         [list pair_n    $finger_pair    $half_pair] \
-        [list dummy     $finger_dummy $half_dummy]]
+        [list dummy     $finger_dummy   $half_dummy]]
     set order [concat $half [lreverse $half]]
 
     # placement
