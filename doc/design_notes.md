@@ -39,7 +39,9 @@ nfet_01v8_lvt, which raised gm/Id and the tails' headroom (35.4 dB at 950 MHz,
 **Delay spread of 1.8 to 5 deg between 18 and 58 mV.** As a later stage
 compresses, its Miller input capacitance falls and the stage before it speeds
 up with amplitude. Cross-coupled neutralising devices, 0.88 of the pair width,
-roughly halved the spread and added 1.7 dB of gain.
+roughly halved the spread and added 1.7 dB of gain on the schematic. On the
+drawn core their junctions cost more than they gave, and they were removed
+(section 16).
 
 **Residual spread from stage 3.** Stage 3 drives the Gilbert cell's inputs and
 its delay falls as its input edges sharpen. The interstage high-pass corners
