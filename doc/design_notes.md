@@ -626,13 +626,12 @@ rest (Miller charge, resistor bodies, the tail) is the difference.
 Read before the change, the table says that every stage was limited by its
 gain-bandwidth, not by its load: the poles stood near 700 MHz, so a larger
 load bought no gain at 950 MHz. The neutralisers put 11 to 13 fF of
-junction on every stage output. With their gates 0.2 V below their
-drains they were off and coupled only through their overlap, so they gave
-back less Miller charge than their junctions cost. The L 0.15 um pairs lost a
-quarter of the load's gain through their own output conductance (gds
-74 uS against the load's 210 uS at stage 1). The
-output stage carries 195 fF, about half of it the Gilbert cell's gates,
-their coupling and their wiring.
+junction on every stage output. With their gates 0.2 V below their drains
+they were off and coupled only through their overlap, so they gave back
+less Miller charge than their junctions cost. The L 0.15 um pairs lost a
+quarter of the load's gain through their own output conductance (gds 74 uS
+against the load's 210 uS at stage 1). The output stage carries 195 fF,
+about half of it the Gilbert cell's gates, their coupling and their wiring.
 
 **Change (E5).** The neutralisers are gone; their places in each pair row
 are dummies tied to VSS, so the rows keep their common centroid and
@@ -700,16 +699,16 @@ ss_cold (outside CI). None of these is drawn.
 
 A limiter with no wiring at all still spreads 5.6 deg at ss_cold before E5
 and 7.8 deg after it, and E5 without wiring still swings only 0.576 V at
-ff_hot, so no layout can close `limiter_delay` or `limiter_swing`. Doubling the output stage, the one lever
-that halves the spread, costs 1.8 mA for the two limiters against the
-0.49 mA left under the specification's 4.6 mA at tt, and still leaves
-3.8 deg. Raising the coupling corners trades the spread for gain, and at
-ff_hot the gain is then below 28 dB. The swing at ff_hot needs 32.6 dB at
-950 MHz with 14 mV at the input. There the lvt pairs' output conductance
-takes 40 % of the load conductance and the output stage drives the Gilbert
-cell's 170 fF, and the best drawn figure is 0.450 V (E6) and the best
-edited one 0.471 V. `limiter_swing` and `limiter_delay` stay pending with
-E5's figures.
+ff_hot, so no layout can close `limiter_delay` or `limiter_swing`. Doubling
+the output stage, the one lever that halves the spread, costs 1.8 mA for
+the two limiters against the 0.49 mA left under the specification's 4.6 mA
+at tt, and still leaves 3.8 deg. Raising the coupling corners trades the
+spread for gain, and at ff_hot the gain is then below 28 dB. The swing at
+ff_hot needs 32.6 dB at 950 MHz with 14 mV at the input. There the lvt
+pairs' output conductance takes 40 % of the load conductance and the output
+stage drives the Gilbert cell's 170 fF, and the best drawn figure is 0.450
+V (E6) and the best edited one 0.471 V. `limiter_swing` and `limiter_delay`
+stay pending with E5's figures.
 
 **The split's trim.** RR stays 22.0 um against RI's 25.2 um. With RR equal
 to RI on E5 (drawn, outside CI), `zc_corners` runs from -6.875 to
