@@ -446,21 +446,22 @@ passives at 27 C: ss_rclow_low and ss_rclow_high (ss with low res and cap,
 1.71 and 1.89 V), ff_rchigh_low and ff_rchigh_high (ff with high res and
 cap, 1.71 and 1.89 V). The limiter bench drives the extracted core; the
 Gilbert, latch, bank and start-up benches hold their schematic blocks. The
-table is `build/crossings.md` of the run of 2026-12-22 after the limiter's
-re-sizing of section 16 (E5), as written by `wigmat/crossings.py`:
+table is `build/crossings.md` of the run of 2026-12-23 after the limiter's
+re-sizing of section 16 (E5), with the kit buffers' layout capacitance, as
+written by `wigmat/crossings.py`:
 
 | Row | Limit | ss_cold_high | ff_hot_low | ff_cold_low | ss_rclow_low | ss_rclow_high | ff_rchigh_low | ff_rchigh_high | Status |
 |---|---|---|---|---|---|---|---|---|---|
 | limiter_gain | at least 28 dB | 31.7 | 28.2 | 29.5 | 30.4 | 31.1 | 29 | 29.8 | met |
 | limiter_swing | at least 0.6 V | 0.627 | 0.374 | 0.422 | 0.471 | 0.512 | 0.487 | 0.531 | missed at ff_hot_low, ff_cold_low, ss_rclow_low, ss_rclow_high, ff_rchigh_low, ff_rchigh_high |
-| limiter_delay | at most 1.5 deg | 6.26 | 1.83 | 1.67 | 2.74 | 2.78 | 2.57 | 2.62 | missed at ss_cold_high, ff_hot_low, ff_cold_low, ss_rclow_low, ss_rclow_high, ff_rchigh_low, ff_rchigh_high |
+| limiter_delay | at most 1.5 deg | 6.26 | 1.83 | 1.67 | 2.74 | 2.78 | 2.58 | 2.62 | missed at ss_cold_high, ff_hot_low, ff_cold_low, ss_rclow_low, ss_rclow_high, ff_rchigh_low, ff_rchigh_high |
 | gilbert_slope | at least 4 mV/deg | 7.17 | 5.58 | 5.24 | 5.51 | 5.51 | 7.18 | 7.18 | met |
 | gilbert_headroom | at least 0 V | 0.144 | 0.111 | 0.148 | 0.127 | 0.127 | 0.131 | 0.131 | met |
 | filter_settle | at most 40 ns | 21.7 | 13.9 | 13.3 | 13.3 | 13.3 | 22.3 | 22.3 | met |
-| filter_ripple | at most 0.2 deg | 0.0593 | 0.14 | 0.158 | 0.152 | 0.152 | 0.0557 | 0.0555 | met |
+| filter_ripple | at most 0.2 deg | 0.0593 | 0.14 | 0.158 | 0.152 | 0.152 | 0.0557 | 0.0554 | met |
 | latch_offset | -8 to 8 mV | 0.209 | 0.21 | 0.21 | 0.21 | 0.21 | 0.21 | 0.209 | met |
-| bank_q | at least 10 | 20.7 | 17.6 | 26.6 | 15.3 | 23.9 | 18.8 | 27.4 | met |
-| bank_junction | at most 0 V | -0.11 | -0.0786 | -0.0523 | -0.0826 | -0.117 | -0.0716 | -0.124 | met |
+| bank_q | at least 10 | 20.6 | 17.9 | 26.2 | 15.3 | 24 | 18.7 | 27.3 | met |
+| bank_junction | at most 0 V | -0.111 | -0.0708 | -0.0586 | -0.0823 | -0.116 | -0.0733 | -0.125 | met |
 | bank_oxide | at most 1.95 V | 1.93 | 1.75 | 1.74 | 1.74 | 1.93 | 1.75 | 1.93 | met |
 | bias_startup | at most 2 us | 0.851 | 0.853 | 0.891 | 0.885 | 0.849 | 0.85 | 0.845 | met |
 
@@ -612,7 +613,9 @@ capacitor's own fringe and with a capacitor to the other side of the pair
 counted twice. The capacitor plates are the coupling capacitors' metal3
 bottom plates, from the extraction rules' metal3 area and fringe
 capacitance (12.37 aF/um2 and 40.99 aF/um), taken out of the wiring. The
-rest (Miller charge, resistor bodies, the tail) is the difference.
+rest (Miller charge, resistor bodies, the tail) is the difference. The
+script that appended the runs and summed the capacitors was a one-off and
+is not in the repository.
 
 | Stage | gm mS | Load kohm | DC gain dB | Gain at 950 MHz dB | Phase deg | Pole MHz | Node fF | Devices fF | Wiring fF | Plates fF | Rest fF |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -681,8 +684,8 @@ of several degrees, whatever its pole. The coupling capacitors lead a sine
 more than a square, which offsets part of it.
 
 **Runs on edited extractions.** To see how far each lever reaches, the
-extracted netlist was edited by script and run in the same limiter deck at
-ss_cold (outside CI). None of these is drawn.
+extracted netlist was edited by a one-off script, not kept, and run in the
+same limiter deck at ss_cold (outside CI). None of these is drawn.
 
 | Edit of the extraction | Gain dB | Swing V | Spread deg |
 |---|---|---|---|
