@@ -2,6 +2,7 @@
 # test_loop_command.py: argument checks and deck parameters of make loop
 # ============================================================================
 
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -44,8 +45,12 @@ def test_deck_without_parameter_line_fails():
         loop.deck_for("* no parameters\n", 63, 83, 900e6)
 
 
-def test_configuration_takes_the_project_library(monkeypatch):
+def test_configuration_includes_the_signoff_netlists(monkeypatch):
     monkeypatch.chdir(ROOT)
     text = loop.configuration(Path("build/loop/loop.sp"))
-    assert '"wigmat_bank"' in text and '"wigmat_split"' in text
+    assert 'include = ["signoff/wigmat.limits.toml", "signoff/wigmat.netlists.toml"]' in text
     assert 'deck    = "build/loop/loop.sp"' in text
+    netlists = tomllib.loads(Path(loop.NETLISTS).read_text())
+    assert "wigmat_bank" in netlists["library"]["cells"]
+    core = [cell for cell in netlists["cell"] if cell["name"] == "wigmat_core"]
+    assert core and core[0]["extracted"].endswith("wigmat_core_merged.spice")

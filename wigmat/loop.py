@@ -7,7 +7,6 @@ import math
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 from wigmat.post import loop_figures
@@ -16,7 +15,7 @@ from wigmat.waves import WaveError, read_table
 BAND = (850e6, 950e6)
 DECK = Path("benches/loop.sp")
 PARAMS = re.compile(r"^\.param freq=\S+ rload=\S+ xload=\S+$", re.MULTILINE)
-CONFIG = Path("signoff/wigmat.toml")
+NETLISTS = "signoff/wigmat.netlists.toml"
 TT_SUPPLY = 1.8
 
 
@@ -40,14 +39,9 @@ def deck_for(text, resistance, reactance, freq):
 
 
 def configuration(deck):
-    """The project's library with the one loop bench on the given deck."""
-    library = tomllib.loads(CONFIG.read_text())["library"]
-    cells = ", ".join(f'"{cell}"' for cell in library["cells"])
+    """The sign-off's netlists with the one loop bench on the given deck."""
     return (
-        'include = "signoff/wigmat.limits.toml"\n\n'
-        "[library]\n"
-        f"cells     = [{cells}]\n"
-        f'schematic = "{library["schematic"]}"\n\n'
+        f'include = ["signoff/wigmat.limits.toml", "{NETLISTS}"]\n\n'
         "[[bench]]\n"
         'name    = "loop"\n'
         f'deck    = "{deck}"\n'
@@ -69,7 +63,7 @@ def main(argv=None):
         deck.write_text(deck_for(DECK.read_text(), args.resistance, args.reactance, args.freq))
         config = folder / "loop.toml"
         config.write_text(configuration(deck))
-    except (LoadError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
+    except (LoadError, OSError) as error:
         print(f"make loop: {error}", file=sys.stderr)
         return 2
 
