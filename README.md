@@ -71,7 +71,7 @@ below counts falling edges of EN and is checked by the logic bench.
 | TEST falls | the last load is at the 2nd falling edge; counting resumes at the 3rd |
 | CODE_IN | must be stable from 10 ns before to 10 ns after each falling edge |
 | EN rising edge | the latch decides; near the crossing the drawn latch took 1.9 ns to resolve in a tt run outside CI (design notes, section 9) |
-| EN falling edge | CODE steps and the bank switches; the next decision is 50 ns later, and the filter settles to 1 deg within 22.9 ns at every corner (schematic Gilbert bench, CI run on 4cc82f1) |
+| EN falling edge | CODE steps and the bank switches; the next decision is 50 ns later, and the filter settles to 1 deg within 22.9 ns at every corner (schematic Gilbert bench, CI run on 00917f6) |
 
 A release of RST_N within 1 ns of a falling edge counts from that edge or
 the next. The counter's timing after the stock OpenROAD flow is in the
@@ -80,8 +80,8 @@ results below.
 ## 3 Results
 
 The figures below come from the whole `signoff run signoff/wigmat.toml` in
-the CI run of 2026-12-22 on commit 4cc82f1 (`.ci/run` on a clean clone with
-an empty HOME, section 4), which ended SIGNOFF OPEN with every failed row in
+the CI run of 2026-12-23 on commit 00917f6 (`.ci/run` on a clean clone with
+an empty HOME and the shared documents beside it, section 4), which ended SIGNOFF OPEN with every failed row in
 `signoff/pending`. The detector core is drawn (design notes, section 9), and
 every bench that instantiates `wigmat_core` simulates its extraction. The
 kit buffers are simulated from the kit's SPICE with their drawn layouts'
@@ -175,9 +175,9 @@ Notes on the runs:
   reach the rail (design notes, section 9).
 
 Each bench's CPU time at tt is given below, from one `signoff sim` of that
-bench alone on an otherwise idle machine on 2026-12-23, in the CI clone of
-commit 4cc82f1 (`/usr/bin/time` around the command, user plus system, one
-ngspice thread).
+bench alone on an otherwise idle machine on 2026-12-23, in a CI clone of
+commit 4cc82f1, whose benches and netlists are those of 00917f6
+(`/usr/bin/time` around the command, user plus system, one ngspice thread).
 
 | Bench | CPU | Budget |
 |---|---|---|
@@ -193,12 +193,18 @@ The loop bench is over its budget by 0.4 min: it runs 2.45 us of the
 extracted core and the bank at steps of at most 20 ps. The ripple search's
 cap of 50 ps (design notes, section 9) was not tried on it.
 
-The CI run (`.ci/run` on a clean clone of commit 4cc82f1 with an empty
-HOME, eight cores, 2026-12-22) took 1650 s of wall time, within the 30
-minutes that CI aims at. The specification check of `signoff/wigmat.toml`
-took 1100 s and its four planted faults 450 s, the specification check of
-`signoff/wigmat_core.toml` 65 s and its fault 11 s, and 154 Python tests
-passed.
+The CI run (`.ci/run` on a clean clone of commit 00917f6 with an empty
+HOME, eight cores, 2026-12-23) took 1771 s of wall time, within the 30
+minutes that CI aims at by 29 s. The specification check of
+`signoff/wigmat.toml` took 1194 s and its four planted faults 484 s, the
+specification check of `signoff/wigmat_core.toml` 60 s and its fault 10 s,
+and 154 Python tests passed. The later commits move the netlist keys of
+`signoff/wigmat.toml` unchanged into `signoff/wigmat.netlists.toml`, which
+the crossings and `make loop` include as well, and change documents. They
+were checked by `signoff validate`, the lock check, one zc search at tt
+(3.125 deg, as in CI), `make crossings`, `make loop` (dither codes 2 and 3,
+|G| 0.191, settled after 7 periods, as the loop bench in CI) and the Python
+tests, not by a whole CI run.
 
 ## 4 Commands
 
@@ -212,7 +218,8 @@ make test
 ```
 
 The closed loop at the typical corner, on 63+j83 ohm at 900 MHz by default,
-prints the code and |G| at each EN period, the dither codes and their worst
+simulates the sign-off's netlists (the extracted core, the schematic bank)
+and prints the code and |G| at each EN period, the dither codes and their worst
 |G|. The load and frequency are variables; a frequency outside 850 to 950 MHz
 or a resistance that is not positive is refused.
 
@@ -289,6 +296,6 @@ The repository is laid out as follows.
 | tools | symbol writer, merge of extracted device units, layout picture, one-block mismatch variants, the datasheet's curves |
 | benches | ngspice decks, one for each bench, shared parts under include, the model's decks under model and the logic bench under logic |
 | wigmat | measurements, the model, the logic and flow benches and the loop command |
-| signoff | the configuration, the locked limits and the pending list |
+| signoff | the configuration, its netlists, the locked limits and the pending list |
 | doc | the datasheet with its curves and the model's table, design notes, the design review and the layout picture |
 | tests | tests of the measurements, the model and the loop command, their inputs under cases, and the planted faults under faults |

@@ -118,7 +118,7 @@ once (section 5.2).
 
 ## 5 Electrical characteristics
 
-Every figure below comes from the CI run of 2026-12-22 on commit 4cc82f1
+Every figure below comes from the CI run of 2026-12-23 on commit 00917f6
 (`signoff run signoff/wigmat.toml`, section 8), unless another run is
 named. The locked corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -20 C),
 ss_hot (1.71 V, 85 C) and ff_hot (1.89 V, 85 C), with slow passives at the
