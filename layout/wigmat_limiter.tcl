@@ -8,16 +8,18 @@ namespace eval limiter {
     # Device sizes, one entry per stage
     # ------------------------------------------------------------------------
     # W is the total over all fingers, as in the schematic. Every nf must be
-    # even, because each device is drawn as two mirrored halves.
-    variable pair_w       {10.0   12.0   16.0}
-    variable pair_nf      {4      6      8}
-    variable dummy_w      {9.0    10.5   14.0}
-    variable dummy_nf     {4      6      8}
-    variable pair_l       {0.18   0.15   0.15}
-    variable load_l       {16.53  15.9   3.6}
+    # even, because each device is drawn as two mirrored halves. The fourth
+    # row entry is the output followers.
+    variable pair_w       {10.0   12.0   16.0   10.0}
+    variable pair_nf      {4      6      8      4}
+    variable dummy_w      {9.0    10.5   14.0   9.0}
+    variable dummy_nf     {4      6      8      4}
+    variable pair_l       {0.18   0.15   0.15   0.15}
+    variable load_l       {16.53  15.9   4.68}
     variable bias_l       {30.0   14.9   12.71}
-    variable tail_w       {69.0   73.0   252.2}
-    variable tail_nf      {14     16     52}
+    variable tail_w       {69.0   73.0   194.0}
+    variable tail_nf      {14     16     40}
+    variable follower_l   8.2
     variable tail_l       0.5
     variable mirror_w     5.0
     variable couple_side  10.0
@@ -38,6 +40,7 @@ namespace eval limiter {
     variable sd_step      0.6
     variable vcm_y        47.8
     variable column_gap   1.2
+    variable follower_gap 4.2
 
     # ------------------------------------------------------------------------
     # Generator geometry, measured from Magic's bounding box
@@ -427,6 +430,59 @@ proc limiter::mim {name side x y stub_y} {
 }
 
 # ----------------------------------------------------------------------------
+# Output followers
+# ----------------------------------------------------------------------------
+# A pair row whose common bus is VDDA, whose gates take stage 3's drains
+# crossed over (D3N to the top bus, D3P to the bottom one), so that its own
+# drain buses come out as OUT and OUTB at the heights of stage 3's. The load
+# resistors hang below it from the VSS rail. Returns the row's dict.
+proc limiter::followers {stage3 x_start} {
+    variable follower_l
+    variable height
+    variable rail
+    variable row_y
+    variable bus_w
+    variable inset
+    variable res_sides
+
+    set row [pair_row 4 $x_start]
+    set x_up   [expr {$x_start - 2.6}]
+    set x_down [expr {$x_start - 1.6}]
+    set gate_x [expr {[dict get $row x0] - 0.6}]
+
+    # stage 3's drains to the follower gates
+    set d3n [dict get $stage3 drain_n]
+    set d3p [dict get $stage3 drain_p]
+    wire metal2 $bus_w [dict get $stage3 x1] $d3n $x_up $d3n
+    wire metal2 $bus_w [dict get $stage3 x1] $d3p $x_down $d3p
+    via metal2 metal3 $x_up $d3n
+    via metal2 metal3 $x_down $d3p
+    path metal3 $bus_w [list $x_up $d3n $x_up [dict get $row gate_top] $gate_x [dict get $row gate_top]]
+    path metal3 $bus_w [list $x_down $d3p $x_down [dict get $row gate_bottom] $gate_x [dict get $row gate_bottom]]
+
+    # common drains up to VDDA
+    set xc [dict get $row centre]
+    set top [expr {$height - $rail / 2.0}]
+    via metal2 metal3 $xc $row_y
+    via metal2 metal3 $xc $top
+    wire metal3 $bus_w $xc $row_y $xc $top
+
+    # loads from the VSS rail
+    set group [expr {4 * (0.69 + $res_sides) - 3 * (2 * $inset - 0.3)}]
+    set load [resistor_pair follower res_high_po_0p69 $follower_l \
+        [snap [expr {$xc - $group / 2.0}]] [expr {$rail + 0.3 - $inset}]]
+    foreach side {p n} {
+        set xr [dict get $load $side]
+        wire metal1 1.0 $xr [dict get $load bottom] $xr [expr {$rail / 2.0}]
+        set out [dict get $row drain_$side]
+        via metal1 metal3 $xr [dict get $load top]
+        via metal2 metal3 $xr $out
+        wire metal3 $bus_w $xr [dict get $load top] $xr $out
+    }
+    return $row
+}
+
+# ----------------------------------------------------------------------------
 # Block
 # ----------------------------------------------------------------------------
 proc draw_wigmat_limiter {} {
@@ -434,6 +490,7 @@ proc draw_wigmat_limiter {} {
 }
 
 proc limiter::draw {} {
+    variable follower_gap
     variable bias_l
     variable load_l
     variable couple_side
@@ -561,7 +618,9 @@ proc limiter::draw {} {
     set edge [expr {$width - $half}]
     wire metal3 $bus_w $half $vcm_y $stub_x $vcm_y
     wire metal2 $bus_w $half $bias_y $stub_x $bias_y
-    set last [lindex $rows end]
+    set last [followers [lindex $rows end] [expr {$width + $follower_gap}]]
+    set width [expr {[dict get $last x1] + $column_gap + 0.5}]
+    set edge [expr {$width - $half}]
     wire metal2 $bus_w [dict get $last x1] [dict get $last drain_p] $edge [dict get $last drain_p]
     wire metal2 $bus_w [dict get $last x1] [dict get $last drain_n] $edge [dict get $last drain_n]
     rails $width

@@ -197,14 +197,14 @@ C {lab_pin.sym} 1950 370 0 1 {name=l100 lab=G3N}
 C {lab_pin.sym} 1950 430 0 1 {name=l101 lab=VCM}
 C {lab_pin.sym} 1930 400 0 0 {name=l102 lab=VSS}
 T {Stage 3} 1950 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 2200 -400 0 0 {name=R11 W=1.41 L=3.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2200 -400 0 0 {name=R11 W=1.41 L=4.68 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2200 -430 0 1 {name=l103 lab=VDDA}
-C {lab_pin.sym} 2200 -370 0 1 {name=l104 lab=OUTB}
+C {lab_pin.sym} 2200 -370 0 1 {name=l104 lab=D3N}
 C {lab_pin.sym} 2180 -400 0 0 {name=l105 lab=VSS}
-T {1.0 kohm, 1.15 V limited swing, pole near 1.25 GHz} 2225 -385 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2500 -400 0 0 {name=R12 W=1.41 L=3.6 model=res_high_po spiceprefix=X mult=1}
+T {1.2 kohm, keeps the swing at the lower tail current} 2225 -385 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2500 -400 0 0 {name=R12 W=1.41 L=4.68 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2500 -430 0 1 {name=l106 lab=VDDA}
-C {lab_pin.sym} 2500 -370 0 1 {name=l107 lab=OUT}
+C {lab_pin.sym} 2500 -370 0 1 {name=l107 lab=D3P}
 C {lab_pin.sym} 2480 -400 0 0 {name=l108 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 -100 0 0 {name=M11
 W=16
@@ -220,11 +220,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 2220 -130 0 1 {name=l109 lab=OUTB}
+C {lab_pin.sym} 2220 -130 0 1 {name=l109 lab=D3N}
 C {lab_pin.sym} 2180 -100 0 0 {name=l110 lab=G3P}
 C {lab_pin.sym} 2220 -70 0 1 {name=l111 lab=TAIL3}
 C {lab_pin.sym} 2220 -100 0 1 {name=l112 lab=VSS}
-T {lvt pair, 570 uA a side} 2245 -85 0 0 0.2 0.2 {}
+T {lvt pair, 440 uA a side} 2245 -85 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 -100 0 0 {name=M12
 W=16
 L=0.15
@@ -239,14 +239,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 2520 -130 0 1 {name=l113 lab=OUT}
+C {lab_pin.sym} 2520 -130 0 1 {name=l113 lab=D3P}
 C {lab_pin.sym} 2480 -100 0 0 {name=l114 lab=G3N}
 C {lab_pin.sym} 2520 -70 0 1 {name=l115 lab=TAIL3}
 C {lab_pin.sym} 2520 -100 0 1 {name=l116 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2350 200 0 0 {name=M15
-W=252.2
+W=194.0
 L=0.5
-nf=52
+nf=40
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -261,7 +261,7 @@ C {lab_pin.sym} 2370 170 0 1 {name=l125 lab=TAIL3}
 C {lab_pin.sym} 2330 200 0 0 {name=l126 lab=IBIAS}
 C {lab_pin.sym} 2370 230 0 1 {name=l127 lab=VSS}
 C {lab_pin.sym} 2370 200 0 1 {name=l128 lab=VSS}
-T {tail, 50.4 times IBIAS} 2395 215 0 0 0.2 0.2 {}
+T {tail, 38.8 times IBIAS, drives the followers alone} 2395 215 0 0 0.2 0.2 {}
 T {Bias} -400 560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 700 0 0 {name=M16
 W=5.0
@@ -290,3 +290,50 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 700 0 0 {name=C8 model=cap_mim_m3_1 W=15.0
 C {lab_pin.sym} 300 670 0 1 {name=l139 lab=VCM}
 C {lab_pin.sym} 300 730 0 1 {name=l140 lab=VSS}
 T {VCM filter with the bias cell's 5 kohm} 325 715 0 0 0.2 0.2 {}
+T {Output followers} 2950 -560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 200 0 0 {name=M17
+W=10
+L=0.15
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 3020 170 0 1 {name=l200 lab=VDDA}
+C {lab_pin.sym} 2980 200 0 0 {name=l201 lab=D3P}
+C {lab_pin.sym} 3020 230 0 1 {name=l202 lab=OUT}
+C {lab_pin.sym} 3020 200 0 1 {name=l203 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3300 200 0 0 {name=M18
+W=10
+L=0.15
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 3320 170 0 1 {name=l204 lab=VDDA}
+C {lab_pin.sym} 3280 200 0 0 {name=l205 lab=D3N}
+C {lab_pin.sym} 3320 230 0 1 {name=l206 lab=OUTB}
+C {lab_pin.sym} 3320 200 0 1 {name=l207 lab=VSS}
+T {lvt follower, low source resistance for the Gilbert gates} 3045 215 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3000 500 0 0 {name=R13 W=0.69 L=8.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3000 470 0 1 {name=l208 lab=OUT}
+C {lab_pin.sym} 3000 530 0 1 {name=l209 lab=VSS}
+C {lab_pin.sym} 2980 500 0 0 {name=l210 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 3300 500 0 0 {name=R14 W=0.69 L=8.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3300 470 0 1 {name=l211 lab=OUTB}
+C {lab_pin.sym} 3300 530 0 1 {name=l212 lab=VSS}
+C {lab_pin.sym} 3280 500 0 0 {name=l213 lab=VSS}
+T {3.9 kohm, about 120 uA a follower} 3025 515 0 0 0.2 0.2 {}
