@@ -19,7 +19,7 @@ FREQ     ?= 900e6
 
 DRAWN     = wigmat_split wigmat_limiter wigmat_gilbert wigmat_latch wigmat_bias
 
-.PHONY: all netlists logic layout block loop crossings png flow model plots test signoff clean
+.PHONY: all netlists logic layout block loop crossings mismatch png flow model plots test signoff clean
 
 all: netlists logic layout
 
@@ -103,6 +103,21 @@ crossings: all
 	signoff run crossings/wigmat_crossings.toml || [ $$? -eq 1 ]
 	$(PYTHON) -m wigmat.crossings crossings/wigmat_crossings.toml \
 	  build/signoff/wigmat_crossings/spec/values.csv --out build/crossings.md
+
+MISMATCH_CORNERS ?= tt,ss_cold,ss_hot,ff_hot
+MISMATCH_FREQS   ?= 850e6,950e6
+MISMATCH_GAMMAS  ?= -0.6,-0.2,0.2,0.6
+MISMATCH_SAMPLES ?= 20
+MISMATCH_JOBS    ?= 8
+MISMATCH_OUT     ?= build/zc_mismatch
+
+# Mismatch of the zc bench over corners, band edges and loads, outside CI.
+# A missed limit goes into the table; a failed, undecided or unread run
+# stops the rule. --gammas= keeps its equals sign, because argparse takes a
+# leading -0.6 for an option.
+mismatch: all
+	$(PYTHON) -m wigmat.mismatch --corners $(MISMATCH_CORNERS) --freqs $(MISMATCH_FREQS) \
+	  --gammas=$(MISMATCH_GAMMAS) --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out $(MISMATCH_OUT)
 
 test: all
 	signoff run signoff/wigmat.toml
