@@ -10,9 +10,9 @@ namespace eval limiter {
     # W is the total over all fingers, as in the schematic. Every nf must be
     # even, because each device is drawn as two mirrored halves. The fourth
     # row entry is the output followers.
-    variable pair_w       {10.0   12.0   16.0   10.0}
+    variable pair_w       {10.0   12.0   16.0   24.0}
     variable pair_nf      {4      6      8      4}
-    variable dummy_w      {9.0    10.5   14.0   9.0}
+    variable dummy_w      {9.0    10.5   14.0   21.0}
     variable dummy_nf     {4      6      8      4}
     variable pair_l       {0.18   0.15   0.15   0.15}
     variable load_l       {16.53  15.9   4.68}

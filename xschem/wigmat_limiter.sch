@@ -292,7 +292,7 @@ C {lab_pin.sym} 300 730 0 1 {name=l140 lab=VSS}
 T {VCM filter with the bias cell's 5 kohm} 325 715 0 0 0.2 0.2 {}
 T {Output followers} 2950 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 200 0 0 {name=M17
-W=10
+W=24.0
 L=0.15
 nf=4
 mult=1
@@ -310,7 +310,7 @@ C {lab_pin.sym} 2980 200 0 0 {name=l201 lab=D3P}
 C {lab_pin.sym} 3020 230 0 1 {name=l202 lab=OUT}
 C {lab_pin.sym} 3020 200 0 1 {name=l203 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3300 200 0 0 {name=M18
-W=10
+W=24.0
 L=0.15
 nf=4
 mult=1
@@ -327,7 +327,7 @@ C {lab_pin.sym} 3320 170 0 1 {name=l204 lab=VDDA}
 C {lab_pin.sym} 3280 200 0 0 {name=l205 lab=D3N}
 C {lab_pin.sym} 3320 230 0 1 {name=l206 lab=OUTB}
 C {lab_pin.sym} 3320 200 0 1 {name=l207 lab=VSS}
-T {lvt follower, low source resistance for the Gilbert gates} 3045 215 0 0 0.2 0.2 {}
+T {lvt follower, 24 um for gain against its body effect} 3045 215 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3000 500 0 0 {name=R13 W=0.69 L=8.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3000 470 0 1 {name=l208 lab=OUT}
 C {lab_pin.sym} 3000 530 0 1 {name=l209 lab=VSS}
