@@ -201,7 +201,7 @@ C {sky130_fd_pr/res_high_po.sym} 2200 -400 0 0 {name=R11 W=1.41 L=4.68 model=res
 C {lab_pin.sym} 2200 -430 0 1 {name=l103 lab=VDDA}
 C {lab_pin.sym} 2200 -370 0 1 {name=l104 lab=D3N}
 C {lab_pin.sym} 2180 -400 0 0 {name=l105 lab=VSS}
-T {1.2 kohm, keeps the swing at the lower tail current} 2225 -385 0 0 0.2 0.2 {}
+T {1.3 kohm, keeps the swing at the lower tail current} 2225 -385 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2500 -400 0 0 {name=R12 W=1.41 L=4.68 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2500 -430 0 1 {name=l106 lab=VDDA}
 C {lab_pin.sym} 2500 -370 0 1 {name=l107 lab=D3P}
@@ -336,4 +336,4 @@ C {sky130_fd_pr/res_high_po.sym} 3300 500 0 0 {name=R14 W=0.69 L=8.2 model=res_h
 C {lab_pin.sym} 3300 470 0 1 {name=l211 lab=OUTB}
 C {lab_pin.sym} 3300 530 0 1 {name=l212 lab=VSS}
 C {lab_pin.sym} 3280 500 0 0 {name=l213 lab=VSS}
-T {3.9 kohm, about 120 uA a follower} 3025 515 0 0 0.2 0.2 {}
+T {4.3 kohm to VSS, sets the follower current} 3025 515 0 0 0.2 0.2 {}
