@@ -19,7 +19,7 @@ FREQ     ?= 900e6
 
 DRAWN     = wigmat_split wigmat_limiter wigmat_gilbert wigmat_latch wigmat_bias
 
-.PHONY: all netlists logic layout block loop crossings mismatch png flow model plots test signoff clean
+.PHONY: all netlists logic layout block loop crossings mismatch drive png flow model plots test signoff clean
 
 all: netlists logic layout
 
@@ -118,6 +118,26 @@ MISMATCH_OUT     ?= build/zc_mismatch
 mismatch: all
 	$(PYTHON) -m wigmat.mismatch --corners $(MISMATCH_CORNERS) --freqs $(MISMATCH_FREQS) \
 	  --gammas=$(MISMATCH_GAMMAS) --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out $(MISMATCH_OUT)
+
+DRIVE_CORNERS ?= tt ss_hot ff_hot
+DRIVE_OUT     ?= build/drive
+DRIVE_SWEEP    = --at rsrc=1290,400,150 --at sharp=3.1,1 --at group=1,2
+
+# The Gilbert cell's null against the drive of its B input, both half-cells
+# together and each alone, outside CI. The half-cell runs start with a
+# longer reference segment, which settles at ff_hot.
+drive: netlists
+	$(PYTHON) -m wigmat.drive halves build/netlist/wigmat_gilbert.spice $(DRIVE_OUT)
+	for corner in $(DRIVE_CORNERS); do \
+	  signoff sim drive/wigmat_drive.toml gilbert_drive --corner $$corner $(DRIVE_SWEEP) \
+	    --out $(DRIVE_OUT)/$${corner}_both || exit 1; \
+	  for half in aq bq; do \
+	    signoff sim drive/wigmat_drive.toml gilbert_drive --corner $$corner $(DRIVE_SWEEP) --at lead=80e-9 \
+	      -D gilbert=$(DRIVE_OUT)/wigmat_gilbert_$$half.spice --out $(DRIVE_OUT)/$${corner}_$$half || exit 1; \
+	  done; \
+	done
+	$(PYTHON) -m wigmat.drive table $(foreach c,$(DRIVE_CORNERS),$(c)=$(DRIVE_OUT)/$(c)_both $(c)=$(DRIVE_OUT)/$(c)_aq $(c)=$(DRIVE_OUT)/$(c)_bq) \
+	  > $(DRIVE_OUT)/table.md
 
 test: all
 	signoff run signoff/wigmat.toml

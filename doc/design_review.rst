@@ -11,7 +11,8 @@ by hand, the fix that the plan took, and the bench or row of
 ``signoff/wigmat.toml`` that covers it. A second review of the plan added the
 cases R1 to R4, a review of the first whole circuit added R5 to R9, and a
 review of the tester mode, the logic's flow and the model added R10 to R12,
-and a review of the specification as built added R13 to R15. Rows that are not
+a review of the specification as built added R13 to R15, and a review of
+the zero crossing at 3 sigma over the corners added R16 to R18. Rows that are not
 met yet stand in ``signoff/pending``.
 
 2 Findings
@@ -277,3 +278,29 @@ The findings are listed in the following table.
      - The ripple bench's CPU is cut, and the README records the CI run's
        time.
      - the CI time in the README
+   * - R16
+     - At 3 sigma of 20 samples on the extracted core the zero-crossing
+       error is 9.72 deg at ss_hot, 950 MHz, gamma -0.6, and 8.07 deg at
+       ff_hot, 850 MHz, gamma 0.2, while CI judged mismatch at tt alone.
+     - serious
+     - Source followers on the limiter outputs drive the Gilbert cell
+       (design notes, section 17). The same points give 3.92 and 2.78 deg.
+     - ``zc_mismatch_slow``, ``zc_mismatch_fast`` in CI; ``make mismatch``
+       over every corner, band edge and end of the \|G\| range
+   * - R17
+     - The Gilbert cell's null moves -10.5 deg with a 0.15 V drive and
+       -4.9 deg with 0.25 V against a 0.4 V hard one (tt, 1.6 kohm source),
+       and the limiter drives it from 1.29 kohm; the split's trim answers
+       the result for one wiring.
+     - serious
+     - The drive table of design notes section 17 reads the null against
+       the drive and its source resistance. The followers drive the cell
+       from a few hundred ohm, and RR is set from the interpolation of two
+       ``zc_corners`` sets on the extracted core.
+     - the drive table; ``zc_corners``, ``zc_mismatch`` with the split as
+       derived in design notes section 17
+   * - R18
+     - The decision point moves about 0.5 deg a dB of transmit level at tt.
+     - moderate
+     - Stated in the datasheet at -2 and +2 dB, from a recorded run.
+     - the datasheet's figure at -2 and +2 dB (``zc`` with ``level_db``)
