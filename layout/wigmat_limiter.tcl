@@ -14,7 +14,7 @@ namespace eval limiter {
     variable pair_nf      {4      6      8      4}
     variable dummy_w      {9.0    10.5   14.0   21.0}
     variable dummy_nf     {4      6      8      4}
-    variable pair_l       {0.18   0.15   0.15   0.15}
+    variable pair_l       {0.18   0.18   0.15   0.15}
     variable load_l       {16.53  15.9   4.68}
     variable bias_l       {30.0   14.9   12.71}
     variable tail_w       {69.0   73.0   194.0}

@@ -7,9 +7,9 @@
 # ----------------------------------------------------------------------------
 set split_term_l     2.4
 set split_series_l   25.2
-# RR is shorter than RI so that the reflected arm leads by about 2 deg more,
-# which centres the reflected limiter's extra lag at small |G| (design notes)
-set split_shunt_l    22.0
+# RR is shorter than RI by the length that balances the largest positive
+# and negative zc_corners errors on the extracted core (design notes)
+set split_shunt_l    23.0
 set split_cap_w      13.2
 set split_res_w      5.73
 set split_res_gap    1.0

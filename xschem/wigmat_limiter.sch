@@ -126,7 +126,7 @@ C {lab_pin.sym} 1500 -370 0 1 {name=l63 lab=D2P}
 C {lab_pin.sym} 1480 -400 0 0 {name=l64 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -100 0 0 {name=M6
 W=12
-L=0.15
+L=0.18
 nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -142,10 +142,10 @@ C {lab_pin.sym} 1220 -130 0 1 {name=l65 lab=D2N}
 C {lab_pin.sym} 1180 -100 0 0 {name=l66 lab=G2P}
 C {lab_pin.sym} 1220 -70 0 1 {name=l67 lab=TAIL2}
 C {lab_pin.sym} 1220 -100 0 1 {name=l68 lab=VSS}
-T {lvt pair, 170 uA a side} 1245 -85 0 0 0.2 0.2 {}
+T {lvt pair, 170 uA a side, L 0.18 for gain at ff_hot} 1245 -85 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 -100 0 0 {name=M7
 W=12
-L=0.15
+L=0.18
 nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -60,8 +60,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 200 80 0 0 {name=CR model=cap_mim_m3_1 W=13.2 
 C {lab_pin.sym} 200 50 0 1 {name=l32 lab=SREF}
 C {lab_pin.sym} 200 110 0 1 {name=l33 lab=REF}
 T {twin of CI, top plate on SREF} 220 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 360 80 0 0 {name=RR W=5.73 L=22.0 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 360 80 0 0 {name=RR W=5.73 L=23.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 360 50 0 1 {name=l34 lab=SREF}
 C {lab_pin.sym} 360 110 0 1 {name=l35 lab=REF_RTN}
 C {lab_pin.sym} 340 80 0 0 {name=l36 lab=REF_RTN}
-T {RI less 13 %: the arm leads 2 deg more, against the reflected limiter lag at small |G|} 380 60 0 0 0.2 0.2 {}
+T {RI less 9 %: balances the largest zc_corners errors on the extracted core} 380 60 0 0 0.2 0.2 {}
