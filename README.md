@@ -5,8 +5,9 @@ It senses whether the antenna has turned inductive or capacitive against the
 body and steps a 4-bit series capacitor bank until the reactance is cancelled.
 A directional coupler delivers incident and reflected samples on their own pin
 pairs. An RC-CR split puts them 90 deg apart, two three-stage limiters square
-them, and a switching Gilbert cell multiplies them, so its filtered I output is
-zero at a resistive load. A StrongARM latch reads its sign on the rising edge
+them, and a switching Gilbert cell, driven by source followers on the
+limiters' outputs, multiplies them, so its filtered I output is zero at a
+resistive load. A StrongARM latch reads its sign on the rising edge
 of a 10 MHz EN, and on the falling edge an up/down counter moves the bank one
 code, up when the load looks capacitive and down when it looks inductive. The
 loop walks to the code that cancels the reactance and then dithers between two
@@ -23,7 +24,7 @@ point.
       |   |             |                                ^ CODE[3:0]
       |  RC            CR        split                   |
       |   |             |            [counter, tester mode] <- READY, TEST, CODE_IN[3:0]
-      | [lim]         [lim]      3 stages each           ^ DEC   ^ EN (falling)
+      | [lim]         [lim]      3 stages, followers     ^ DEC   ^ EN (falling)
       |   +------+------+                                |
       |     [Gilbert] -- 2 x RC -- [StrongARM + SR] <- EN (rising)
 ```
@@ -251,8 +252,18 @@ model alone over |G| 0.1 to 0.6 and the band into `doc/model_error.csv`,
 and then `make plots` draws the datasheet's curves from that table and the
 last sign-off run in `build/signoff/wigmat`.
 
+`make mismatch` runs the zc bench with 20 mismatch samples at every corner,
+850 and 950 MHz and gamma -0.6, -0.2, 0.2 and 0.6 (672 runs, about half an
+hour on eight cores) and writes `build/zc_mismatch/zc_mismatch.md` and
+`.csv`, misses included; `MISMATCH_CORNERS`, `MISMATCH_GAMMAS` and
+`MISMATCH_SAMPLES` shorten it. `make drive` reads the Gilbert cell's null
+against the drive of its reflected input, both half-cells together and
+each alone, at tt, ss_hot and ff_hot, into `build/drive/table.md`.
+
 ```
 make crossings
+make mismatch
+make drive
 make png
 make flow
 make model

@@ -6,8 +6,9 @@ WIGMAT tunes the antenna of a wearable radio at 850 to 950 MHz on SKY130.
 A directional coupler in the transmit line delivers the incident and
 reflected waves on their own pin pairs. The detector shifts them 90 deg
 apart with an RC-CR split, squares both in three-stage limiters and
-multiplies them in a switching Gilbert cell, whose filtered output is zero
-when the load is resistive. A StrongARM latch reads the sign of that output
+multiplies them in a switching Gilbert cell, which source followers drive
+from the limiters' outputs. Its filtered output is zero when the load is
+resistive. A StrongARM latch reads the sign of that output
 on the rising edge of the 10 MHz clock EN, and on the falling edge a counter
 steps a 4-bit series capacitor bank one code up when the load looks
 capacitive and one code down when it looks inductive. The loop walks to the
@@ -23,7 +24,7 @@ resistive load, the zero-crossing error.
       |   |             |                                ^ CODE[3:0]
       |  RC            CR        split                   |
       |   |             |            [counter, tester mode] <- READY, TEST, CODE_IN[3:0]
-      | [lim]         [lim]      3 stages each           ^ DEC   ^ EN (falling)
+      | [lim]         [lim]      3 stages, followers     ^ DEC   ^ EN (falling)
       |   +------+------+                                |
       |     [Gilbert] -- 2 x RC -- [StrongARM + SR] <- EN (rising)
 ```

@@ -754,5 +754,340 @@ and differ from the extracted ones by up to 5.25 deg at |G| 0.2 (tt,
 | ff_hot, 850, 0.2 | 4.625 | 0.375 |
 | ff_hot, 950, 0.6 | -2.875 | -3.375 |
 
-The trim stays a trim against the drawn limiters. It is open in
-`signoff/pending` until the reflected limiter limits its smallest sample.
+The trim stayed a trim against the drawn limiters. Section 17 adds output
+followers to the limiters and derives RR again from two `zc_corners` sets
+on the extracted core.
+
+## 17 Output followers and the zero crossing at 3 sigma
+
+**Fault.** With 20 mismatch samples on the extracted core of section 16
+(E5), the zero-crossing error reached 9.72 deg at 3 sigma at ss_hot,
+950 MHz, gamma -0.6, and 8.07 deg at ff_hot, 850 MHz, gamma 0.2, against
+the specification's 8 deg (sigma 1.54 and 1.28 deg). CI had judged mismatch
+at tt alone, where it gave 7.66 deg. The split's trim already balanced the
+two extremes of `zc_corners` (+4.63 and -4.63 deg), so centring could not
+help. `zc_mismatch_slow` and `zc_mismatch_fast` now hold those two points in
+CI.
+
+**The Gilbert cell against its drive.** `make drive` reads the cell's null
+against the drive of input B (`benches/gilbert_drive.sp`, schematic Gilbert
+cell, input A held at 0.4 V hard-limited). A phase servo turns B until the
+filter output averages zero, so the null is read where it lies and not
+interpolated. Each half-cell is run alone beside both together, from a copy
+of the netlist with the other half's tail gate on VSS. The source resistance
+is the limiter's 1.29 kohm as drawn before this section, or 400 and 150 ohm
+for a follower. The null is given in degrees against the 90 deg of
+quadrature, from the runs of 2026-12-23 (108 runs, about 23 s of CPU each).
+Shape 3.1 is a hard-limited square (tanh of 3.1 sin), shape 1 a compressed
+sine, and the 0.40 V reference row has B equal to A.
+
+| Source ohm | Shape | B V | tt both | tt aq | tt bq | ss_hot both | ss_hot aq | ss_hot bq | ff_hot both | ff_hot aq | ff_hot bq |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1290 | 3.1 | 0.40 ref | -0.00 | -13.74 | +13.74 | -0.00 | -15.54 | +15.54 | -0.00 | -14.63 | +14.63 |
+| 1290 | 3.1 | 0.45 | +0.63 | -13.43 | +14.73 | +0.54 | -15.25 | +16.50 | +0.54 | -14.41 | +15.53 |
+| 1290 | 3.1 | 0.35 | -0.88 | -14.25 | +12.67 | -0.81 | -16.04 | +14.50 | -0.79 | -15.06 | +13.66 |
+| 1290 | 3.1 | 0.30 | -2.05 | -15.23 | +11.53 | -1.93 | -17.06 | +13.40 | -1.86 | -15.94 | +12.60 |
+| 1290 | 3.1 | 0.25 | -3.56 | -16.61 | +10.33 | -3.39 | -18.54 | +12.27 | -3.25 | -17.21 | +11.51 |
+| 1290 | 3.1 | 0.20 | -5.45 | -18.46 | +8.94 | -5.21 | -20.42 | +11.00 | -4.93 | -18.87 | +10.25 |
+| 1290 | 3.1 | 0.15 | -7.50 | -20.50 | +7.62 | -7.05 | -22.26 | +9.89 | -6.60 | -20.43 | +9.17 |
+| 1290 | 1 | 0.45 | +0.86 | -10.23 | +14.53 | +1.02 | -11.89 | +16.63 | +0.52 | -11.69 | +15.25 |
+| 1290 | 1 | 0.35 | -1.53 | -12.34 | +11.88 | -1.23 | -14.01 | +13.98 | -1.55 | -13.45 | +12.87 |
+| 1290 | 1 | 0.30 | -3.05 | -13.96 | +10.48 | -2.70 | -15.70 | +12.60 | -2.88 | -14.89 | +11.60 |
+| 1290 | 1 | 0.25 | -4.77 | -15.94 | +9.13 | -4.35 | -17.77 | +11.30 | -4.37 | -16.65 | +10.41 |
+| 1290 | 1 | 0.20 | -6.57 | -18.18 | +7.75 | -6.06 | -20.01 | +10.05 | -5.88 | -18.56 | +9.19 |
+| 1290 | 1 | 0.15 | -8.10 | -20.22 | +6.81 | -7.43 | -21.80 | +9.28 | -7.02 | -20.06 | +8.48 |
+| 400 | 3.1 | 0.40 ref | -0.00 | -14.08 | +14.08 | -0.00 | -15.96 | +15.96 | -0.00 | -14.98 | +14.98 |
+| 400 | 3.1 | 0.45 | +0.40 | -13.89 | +14.82 | +0.34 | -15.79 | +16.66 | +0.29 | -14.90 | +15.62 |
+| 400 | 3.1 | 0.35 | -0.56 | -14.50 | +13.33 | -0.50 | -16.37 | +15.27 | -0.45 | -15.30 | +14.34 |
+| 400 | 3.1 | 0.30 | -1.27 | -15.22 | +12.59 | -1.17 | -17.11 | +14.59 | -1.05 | -15.91 | +13.69 |
+| 400 | 3.1 | 0.25 | -2.15 | -16.23 | +11.86 | -2.01 | -18.18 | +13.94 | -1.83 | -16.81 | +13.06 |
+| 400 | 3.1 | 0.20 | -3.21 | -17.56 | +11.11 | -3.02 | -19.52 | +13.29 | -2.75 | -17.96 | +12.41 |
+| 400 | 3.1 | 0.15 | -4.31 | -18.95 | +10.47 | -3.97 | -20.72 | +12.81 | -3.57 | -18.96 | +11.94 |
+| 400 | 1 | 0.45 | +2.79 | -9.13 | +16.67 | +2.98 | -10.82 | +18.83 | +2.44 | -10.60 | +17.38 |
+| 400 | 1 | 0.35 | +0.99 | -11.01 | +14.54 | +1.23 | -12.72 | +16.68 | +0.94 | -12.12 | +15.49 |
+| 400 | 1 | 0.30 | -0.14 | -12.40 | +13.45 | +0.09 | -14.19 | +15.58 | -0.04 | -13.34 | +14.50 |
+| 400 | 1 | 0.25 | -1.41 | -14.08 | +12.36 | -1.19 | -15.96 | +14.50 | -1.15 | -14.84 | +13.51 |
+| 400 | 1 | 0.20 | -2.77 | -15.98 | +11.26 | -2.51 | -17.90 | +13.44 | -2.30 | -16.46 | +12.53 |
+| 400 | 1 | 0.15 | -3.94 | -17.78 | +10.39 | -3.55 | -19.52 | +12.71 | -3.18 | -17.82 | +11.85 |
+| 150 | 3.1 | 0.40 ref | -0.00 | -14.21 | +14.21 | -0.00 | -16.11 | +16.11 | -0.00 | -15.12 | +15.12 |
+| 150 | 3.1 | 0.45 | +0.32 | -14.06 | +14.86 | +0.26 | -15.99 | +16.72 | +0.21 | -15.09 | +15.68 |
+| 150 | 3.1 | 0.35 | -0.45 | -14.59 | +13.56 | -0.40 | -16.48 | +15.51 | -0.34 | -15.39 | +14.57 |
+| 150 | 3.1 | 0.30 | -1.02 | -15.24 | +12.93 | -0.92 | -17.15 | +14.94 | -0.81 | -15.93 | +14.03 |
+| 150 | 3.1 | 0.25 | -1.71 | -16.15 | +12.32 | -1.58 | -18.11 | +14.42 | -1.40 | -16.73 | +13.52 |
+| 150 | 3.1 | 0.20 | -2.54 | -17.34 | +11.73 | -2.37 | -19.32 | +13.91 | -2.11 | -17.76 | +13.00 |
+| 150 | 3.1 | 0.15 | -3.37 | -18.59 | +11.24 | -3.08 | -20.39 | +13.56 | -2.71 | -18.65 | +12.65 |
+| 150 | 1 | 0.45 | +3.15 | -9.05 | +17.10 | +3.31 | -10.79 | +19.24 | +2.82 | -10.53 | +17.82 |
+| 150 | 1 | 0.35 | +1.58 | -10.82 | +15.13 | +1.78 | -12.58 | +17.26 | +1.53 | -11.94 | +16.07 |
+| 150 | 1 | 0.30 | +0.59 | -12.14 | +14.14 | +0.77 | -13.97 | +16.25 | +0.67 | -13.10 | +15.16 |
+| 150 | 1 | 0.25 | -0.52 | -13.73 | +13.14 | -0.37 | -15.66 | +15.25 | -0.31 | -14.52 | +14.24 |
+| 150 | 1 | 0.20 | -1.72 | -15.54 | +12.13 | -1.56 | -17.51 | +14.26 | -1.34 | -16.06 | +13.34 |
+| 150 | 1 | 0.15 | -2.79 | -17.27 | +11.32 | -2.52 | -19.07 | +13.56 | -2.15 | -17.37 | +12.68 |
+
+The movement is the largest minus the smallest null over 0.15 to 0.45 V,
+for both half-cells together and for each alone. "Within 1 deg from" is the
+smallest drive from which every larger one stays within 1 deg of the
+reference null, and the pin swing is the peak differential at the cell's
+inputs.
+
+| Corner | Source ohm | Shape | Movement deg | A-quad movement deg | B-quad movement deg | Within 1 deg from V | Pin swing at 0.15 V | Pin swing at 0.45 V |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1290 | 3.1 | 8.13 | 7.07 | 7.11 | 0.35 | 0.289 | 0.866 |
+| tt | 1290 | 1 | 8.96 | 9.99 | 7.73 | 0.45 | 0.280 | 0.856 |
+| tt | 400 | 3.1 | 4.71 | 5.06 | 4.34 | 0.35 | 0.299 | 0.890 |
+| tt | 400 | 1 | 6.73 | 8.65 | 6.28 | above 0.45 | 0.298 | 0.889 |
+| tt | 150 | 3.1 | 3.69 | 4.53 | 3.62 | 0.35 | 0.300 | 0.896 |
+| tt | 150 | 1 | 5.94 | 8.22 | 5.78 | above 0.45 | 0.300 | 0.896 |
+| ss_hot | 1290 | 3.1 | 7.59 | 7.01 | 6.61 | 0.35 | 0.289 | 0.872 |
+| ss_hot | 1290 | 1 | 8.44 | 9.91 | 7.35 | above 0.45 | 0.280 | 0.861 |
+| ss_hot | 400 | 3.1 | 4.30 | 4.93 | 3.85 | 0.35 | 0.299 | 0.891 |
+| ss_hot | 400 | 1 | 6.53 | 8.70 | 6.12 | above 0.45 | 0.298 | 0.891 |
+| ss_hot | 150 | 3.1 | 3.34 | 4.40 | 3.16 | 0.30 | 0.300 | 0.897 |
+| ss_hot | 150 | 1 | 5.82 | 8.29 | 5.68 | above 0.45 | 0.300 | 0.897 |
+| ff_hot | 1290 | 3.1 | 7.14 | 6.02 | 6.36 | 0.35 | 0.286 | 0.862 |
+| ff_hot | 1290 | 1 | 7.54 | 8.37 | 6.77 | 0.45 | 0.278 | 0.851 |
+| ff_hot | 400 | 3.1 | 3.87 | 4.06 | 3.69 | 0.35 | 0.298 | 0.888 |
+| ff_hot | 400 | 1 | 5.62 | 7.21 | 5.53 | above 0.45 | 0.297 | 0.887 |
+| ff_hot | 150 | 3.1 | 2.92 | 3.56 | 3.03 | 0.30 | 0.300 | 0.896 |
+
+A hard-limited drive from 1.29 kohm moves the null by 7.1 to 8.1 deg over
+the range, and by 3.9 to 4.7 deg from 400 ohm and 2.9 to 3.7 deg from
+150 ohm. A compressed sine keeps more of its movement (9.0, 6.7 and
+5.9 deg at tt), because its null follows how well B's shape and amplitude
+match A's, not how large B is. Each half-cell alone sits 13.7 to 16.1 deg
+off and both move the same way as B falls, so the pair cancels the fixed
+skew but not the movement. The review figures of case R17 (-10.5 and
+-4.9 deg at 0.15 and 0.25 V from 1.6 kohm, half-cells at 24 deg) were not
+reproduced: the same case gives -8.46 deg here, and the Gilbert bench's own
+reading at 85 and 95 deg gives -8.51 deg.
+
+The limiters' waveforms on the extracted core of E5 (a copy of the
+`limiter` bench that writes both outputs, run once outside CI, not kept in
+the repository) are all compressed sines: the third harmonic is 0.6 to
+7.6 % of the fundamental and the rise time 285 to 352 ps. The reflected
+limiter delivers 0.40 to 0.60 V peak differential at |G| 0.2 and 1.00 to
+1.10 V at |G| 0.6, the incident one 0.63 to 0.92 V. Each lies nearest a
+1.29 kohm, shape 1 entry of the table, between 0.20 and 0.45 V, so the
+cell saw the full movement of its worst row.
+
+| Corner | Limiter, |G| | 850 MHz peak V | 950 MHz peak V | H3/H1 | Nearest entry |
+|---|---|---|---|---|---|
+| tt | incident | 0.919 | 0.800 | 0.021 to 0.029 | shape 1, 0.45 V |
+| tt | reflected, 0.2 | 0.593 | 0.542 | 0.013 | shape 1, 0.30 V |
+| tt | reflected, 0.6 | 1.095 | 1.047 | 0.067 to 0.076 | beyond shape 1, 0.45 V |
+| ss_hot | incident | 0.765 | 0.629 | 0.016 to 0.019 | shape 1, 0.35 V |
+| ss_hot | reflected, 0.2 | 0.596 | 0.529 | 0.013 to 0.014 | shape 1, 0.30 V |
+| ss_hot | reflected, 0.6 | 1.102 | 1.041 | 0.063 to 0.075 | beyond shape 1, 0.45 V |
+| ff_hot | incident | 0.887 | 0.784 | 0.007 to 0.010 | shape 1, 0.45 V |
+| ff_hot | reflected, 0.2 | 0.429 | 0.404 | 0.006 to 0.007 | shape 1, 0.25 and 0.20 V |
+| ff_hot | reflected, 0.6 | 1.042 | 1.003 | 0.024 to 0.028 | beyond shape 1, 0.45 V |
+
+**Change.** A source follower now drives each Gilbert input: an lvt nfet
+(W 24 um, L 0.15 um, drain on VDDA, gate on stage 3's drain) into a
+res_high_po of 4.3 kohm (W 0.69 um, L 8.2 um) to VSS. The followers of each
+limiter form one common-centroid row after the decoupling column, with
+their resistors below, so the two limiters stay mirror images and their
+OUT and OUTB keep their heights. Stage 3 no longer drives the Gilbert
+cell's gates and wiring, so its tail goes back to 194 um (38.8 times
+IBIAS) with its load at 4.68 um, which pays for the followers: the active
+current is 4.18 mA at tt (`loop` bench, extracted core, outside CI),
+against 4.11 mA before. The change is in the schematic and the layout
+script, and the core passes DRC and LVS.
+
+**Attempts.** Each row below is drawn and entered in the schematic, and its
+figures come from `signoff sim signoff/wigmat.toml limiter` and `zc
+--samples 0` on its extracted core, outside CI. The gain, swing and spread
+are the worst over the four corners (or over the corners named), and the
+zero-crossing figure is the worst of the 32 `zc_corners` runs. F1 is the
+first follower design (W 10 um); the others change it as listed.
+
+| Attempt | Change from F1 | Gain dB | Swing V | Spread deg | zc_corners deg |
+|---|---|---|---|---|---|
+| E5 | no followers (section 16) | 28.87 ff_hot | 0.404 ff_hot | 6.15 ss_cold | -4.63 to +4.63 |
+| F1 | followers W 10 um, stage 3 tail 194 um | 27.92 ff_hot | 0.295 ss_hot | 2.76 ss_cold | -1.875 to +1.875 |
+| A | stage 3 load 5.6 um | 28.14 ff_hot | 0.269 ss_hot | 3.26 ss_hot | -4.125 to +3.875 |
+| B | stage 3 tail 223.1 um | 27.73 ff_hot | 0.266 ss_hot | 3.31 ss_hot | not run |
+| C | A and followers W 16 um | 28.57 ff_hot | 0.284 ss_hot | 2.79 ss_hot | -3.875 to +3.375 |
+| D | A and stage 2 at L 0.18 um | 28.33 ss_hot | 0.266 ss_hot | 3.48 ss_hot | not run |
+| E | C and D | 28.79 ss_hot | 0.281 ss_hot | 3.00 ss_hot | -4.125 to +4.125 |
+| G | follower resistors 11.5 um | 27.74 ff_hot only | | | not run |
+| H | follower resistors 5.6 um | 27.97 ff_hot only | | | not run |
+| I | followers W 16 um | 28.34 ff_hot, 29.05 ss_hot | 0.309 ss_hot | 2.31 ff_hot | -1.875 to +1.875 |
+| F2 | followers W 24 um, carried on as F3 | 28.42 ff_hot | 0.318 ss_hot | 2.70 ss_cold | -1.875 to +1.875 |
+
+F1 closes both new rows (4.90 deg at ss_hot and 2.35 deg at ff_hot with 20
+samples) but loses 0.95 dB of the limiter's gain at ff_hot, where
+`limiter_gain`, once met, would fail. The follower costs about 3 dB to its
+body effect. A longer stage 3 load, or stage 2 at L 0.18 um, buys the gain
+back but lowers stage 3's drain, and its error at |G| 0.6 then grows by
+2 deg at ss_hot and ff_hot. More follower current or less gains little. A
+wider follower keeps F1's zero crossing and raises the gain with its gm, so
+F2 was carried on.
+
+**Gain margin and the final sizes.** F2 keeps 0.42 dB of `limiter_gain`
+at ff_hot, and `make crossings` on F2 missed it at ff_hot_low with
+27.4 dB. Stage 2's pair at L 0.18 um (F3) raises its output resistance at
+the fast corner, as E6 did: 29.03 dB at ss_hot is the worst over the
+corners and 28.32 dB at ff_hot_low (`signoff sim
+crossings/wigmat_crossings.toml limiter --corner ff_hot_low`, outside CI).
+Without A's longer stage 3 load it moves the zero crossing by less than
+0.5 deg. The split's RR was then set again from F3's two `zc_corners` sets
+(below). The three mismatch points of CI, with 20 samples each on the
+extracted core (`signoff sim signoff/wigmat.toml zc`, outside CI), are
+given in the following table, worst 3 sigma bound against the
+specification's 8 deg.
+
+| Design | tt, \|G\| 0.2 | ss_hot, 950 MHz, gamma -0.6 | ff_hot, 850 MHz, gamma 0.2 | zc_corners |
+|---|---|---|---|---|
+| E5, RR 22.0 um | 7.66 | 9.72 | 8.07 | -4.63 to +4.63 |
+| F1, RR 22.0 um | not run | 4.90 | 2.35 | -1.875 to +1.875 |
+| F2, RR 22.0 um | 3.86 | 3.92 | 2.78 | -1.875 to +1.875 |
+| F3, RR 22.0 um | 3.67 | 4.29 | 3.37 | -2.375 to +2.125 |
+| F3, RR 23.0 um (kept) | 4.16 | 4.01 | 4.09 | -1.875 to +1.875 |
+
+Sigma falls from 1.28 to 1.54 deg on E5 to 0.66 to 0.84 deg on the kept
+design. The followers isolate the limiters' output poles from the Gilbert
+cell's gates and their wiring, so the reflected limiter's delay changes
+less with its sample and each sample's offset moves the crossing less.
+The limiter rows of the kept design at the four corners (`signoff sim
+signoff/wigmat.toml limiter`, extracted core, outside CI) are given in the
+following table.
+
+| Corner | Gain dB | Swing V | Spread deg |
+|---|---|---|---|
+| tt | 30.92 | 0.417 | 1.97 |
+| ss_cold | 31.11 | 0.381 | 3.02 |
+| ss_hot | 29.03 | 0.315 | 1.80 |
+| ff_hot | 29.36 | 0.383 | 1.75 |
+
+The swing is now read at the followers' outputs, which lose about 3 dB to
+their body effect, so `limiter_swing` is further from 0.6 V than E5 was.
+It and `limiter_delay` stay in `signoff/pending` and are recorded as out
+of reach by the records of E5, E6 and E7. The delay spread is half of
+E5's. The active current is 4.18 mA at tt (`loop` bench, extracted core,
+outside CI), within the specification's 4.6 mA.
+
+**Mismatch by device group.** `tools/mismatch_blocks.py --extracted`
+writes variants of the extracted core in which one device group keeps its
+mismatch and every other device has mult=1e12. It matches each extracted
+device to its schematic device through its nets' block prefixes, and stops
+on a device that fits no group or two. The followers count with the
+limiter pairs and their resistors with the limiter's bias network. Each
+group ran 20 samples of the zc bench at ss_hot, 950 MHz, gamma -0.6
+(`python3 tools/mismatch_blocks.py 950e6 -0.6 --corner ss_hot --extracted
+--out build/groups`, then `signoff sim build/groups/GROUP/zc.toml zc` for
+each group, outside CI), on E5 and on F2; it was not repeated on F3. The share is the group's variance over that of the run with every
+device varying. The search resolves 0.25 deg, so groups below about
+0.15 deg are at its limit, and the shares on F2 add up to more than the
+whole.
+
+| Group | E5 sigma deg | E5 share | F2 sigma deg | F2 share |
+|---|---|---|---|---|
+| limiter pairs | 0.19 | 1.5 % | 0.20 | 7.6 % |
+| limiter loads | 0.19 | 1.5 % | 0.22 | 9.7 % |
+| limiter tails and mirror diodes | 1.30 | 70.7 % | 0.34 | 22.7 % |
+| the two mirror diodes alone | 1.25 | 65.5 % | 0.34 | 22.3 % |
+| bias cell | 0.46 | 8.9 % | 0.51 | 51.5 % |
+| Gilbert half-cell A | 0.18 | 1.4 % | 0.41 | 32.7 % |
+| Gilbert half-cell B | 0.10 | 0.4 % | 0.24 | 11.1 % |
+| latch | 0.24 | 2.5 % | 0.17 | 5.8 % |
+| every device | 1.54 | 100 % | 0.71 | 100 % |
+
+On E5 the limiter's mirror diodes (W 5 um, L 0.5 um) set the two
+limiters' tail currents apart and carried two thirds of the variance.
+With the followers that share falls to a fifth, and the bias cell, whose
+IB1 and IB2 mirrors feed the two limiters, is the largest. No mirror was
+resized in this round. All four zero-crossing rows already hold with
+margin, and doubling the mirrors' area means 8 more units in the bias
+cell's pfet row, which pushes its start-up device out of the cell, and
+0.05 mA more. By the shares above it would cut sigma by about a fifth.
+
+**The split's trim.** `tools/split_trim.py` interpolates each of the 32
+`zc_corners` conditions between two runs that differ only in RR, and
+gives the worst error against RR. On F3 the runs had RR at 22.0 um
+(-2.375 to +2.125 deg) and at 25.2 um, equal to RI (-3.125 to
++3.375 deg). Lengthening RR moves the error at positive gamma up and at
+negative gamma down, by 0.4 to 0.8 deg a micron. The worst error is
+smallest, 1.91 deg by interpolation, at RR 23.0 um, and the run at that
+length gives -1.875 to +1.875 deg. RR is 23.0 um against RI's 25.2 um
+(RR/RI 0.913). On F2 the same interpolation gave 22.5 um.
+
+The same 32 conditions on the schematic core (`signoff sim
+signoff/wigmat.toml zc --schematic --samples 0`, outside CI) are given
+beside the extracted ones below.
+
+| Corner, MHz, gamma | Extracted deg | Schematic deg |
+|---|---|---|
+| tt, 850, 0.2 | +1.625 | -0.625 |
+| tt, 850, 0.6 | +1.375 | -0.625 |
+| tt, 950, 0.2 | +1.875 | -0.375 |
+| tt, 950, 0.6 | +1.375 | -0.375 |
+| ss_cold, 850, 0.2 | +0.875 | -1.875 |
+| ss_cold, 850, 0.6 | +1.625 | -0.875 |
+| ss_cold, 950, 0.2 | +1.375 | -1.375 |
+| ss_cold, 950, 0.6 | +1.625 | -0.375 |
+| ss_hot, 850, 0.2 | +1.625 | -0.125 |
+| ss_hot, 850, 0.6 | -1.375 | -2.375 |
+| ss_hot, 950, 0.2 | +1.375 | -0.125 |
+| ss_hot, 950, 0.6 | -1.875 | -2.875 |
+| ff_hot, 850, 0.2 | +1.875 | +1.375 |
+| ff_hot, 850, 0.6 | -0.625 | -2.625 |
+| ff_hot, 950, 0.2 | +1.625 | +1.625 |
+| ff_hot, 950, 0.6 | -0.875 | -3.125 |
+
+The difference between the two sets is of one sign at positive gamma,
+0.0 to 2.75 deg higher on the extracted core, as if its reflected arm
+lagged more. On E5 it followed the limiters' wiring: a tt run with every
+limiter wiring capacitor deleted from the extraction moved the error from
++3.125 to +0.375 deg (section 16). No such run was made on the kept
+design. The drawn blocks' schematics carry no wire loads, so the trim is
+set on the extraction, which is what CI simulates.
+
+**The model's terms.** The model (`signoff sim signoff/wigmat.toml model
+--corner tt,ss_hot`, then `python3 -m wigmat.model sweep` on each
+parameter set, outside CI) splits the error into the split's departure,
+the difference of the limiters' lags and the Gilbert cell's null. The
+terms before (E5, RR 22.0 um) and after (the kept design) are given in
+the following table, in degrees, at gamma -0.2 and -0.6 (model figures).
+
+| Corner, MHz, gamma | Before: error | split | lags | null | After: error | split | lags | null |
+|---|---|---|---|---|---|---|---|---|
+| tt, 850, -0.2 | -3.13 | 0.98 | 0.64 | 3.47 | -1.86 | 0.25 | -2.86 | 4.97 |
+| tt, 850, -0.6 | 0.95 | 0.98 | -0.44 | 0.46 | -1.42 | 0.25 | 2.29 | -0.63 |
+| tt, 950, -0.2 | -3.25 | 0.66 | 0.65 | 3.26 | -2.17 | -0.02 | -2.15 | 4.30 |
+| tt, 950, -0.6 | 1.54 | 0.66 | -0.50 | -0.38 | -1.29 | -0.02 | 2.81 | -1.54 |
+| ss_hot, 850, -0.2 | -1.96 | 0.67 | 0.69 | 1.94 | -2.19 | 0.08 | 0.06 | 2.21 |
+| ss_hot, 850, -0.6 | 3.44 | 0.67 | -1.43 | -1.34 | 1.76 | 0.08 | 1.07 | -2.76 |
+| ss_hot, 950, -0.2 | -1.61 | 0.40 | 0.58 | 1.42 | -1.77 | -0.15 | 0.22 | 1.41 |
+| ss_hot, 950, -0.6 | 4.63 | 0.40 | -1.55 | -2.69 | 2.07 | -0.15 | 1.19 | -3.41 |
+
+With the followers the model reads each limiter's lag at its follower's
+output, where the reflected limiter's lag now changes by about 5 deg
+between |G| 0.2 and 0.6 at tt, and the Gilbert cell's null changes the
+other way by about as much. The two cancel in the transistors, and the
+model agrees with them within 0.74 deg at tt (`model_agreement`). The
+split's departure falls to 0.25 deg or less, because RR is closer to RI.
+
+**Transmit level.** The coupler's sources take a level in dB from 0 dBm
+(`level_db` in `benches/include/samples.sp`). The error at tt with the
+level moved by 2 dB either way (`signoff sim signoff/wigmat.toml zc
+--corner tt --samples 0 --at level_db=-2,0,2`, extracted core, outside CI)
+is given in the following table, in degrees.
+
+| Condition | -2 dB | 0 dB | +2 dB |
+|---|---|---|---|
+| 850 MHz, gamma 0.2 | +1.625 | +1.625 | +0.875 |
+| 850 MHz, gamma -0.6 | -0.375 | -1.125 | -1.375 |
+| 950 MHz, gamma 0.2 | +1.625 | +1.875 | +1.375 |
+| 950 MHz, gamma -0.6 | -0.125 | -1.125 | -1.625 |
+
+The decision point moves by up to 1.5 deg over the 4 dB, about
+0.4 deg a dB, against 0.5 deg a dB on E5.
+
+**Loop benches at a 50 ps step.** The ripple search's cap of 50 ps was
+tried on the loop and tester benches at tt on F2 (`signoff sim
+signoff/wigmat.toml loop loop_band loop_capacitive loop_ramp tester
+--corner tt`, outside CI). It saved about a quarter of their CPU but moved
+their printed figures: the dither |G| of `loop` from 0.191 to 0.201, that
+of `loop_band` at 850 MHz from 0.224 to 0.276, its settling from 8 to 7
+periods and the capacitive load's |G| from 0.053 to 0.042. The benches
+keep their 20 ps step.
