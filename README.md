@@ -304,9 +304,10 @@ The repository is laid out as follows.
 | flow | the counter's stock OpenROAD flow: configuration, constraints and the script |
 | layout | the Magic scripts of the core, one for each block |
 | crossings | the configuration of the crossings run, outside CI |
-| tools | symbol writer, merge of extracted device units, layout picture, one-block mismatch variants, the datasheet's curves |
+| drive | the configuration of the Gilbert cell's drive table, outside CI |
+| tools | symbol writer, merge of extracted device units, layout picture, mismatch variants by block or device group, the split's trim, the datasheet's curves |
 | benches | ngspice decks, one for each bench, shared parts under include, the model's decks under model and the logic bench under logic |
-| wigmat | measurements, the model, the logic and flow benches and the loop command |
+| wigmat | measurements, the model, the logic and flow benches, the loop command, the mismatch grid and the drive table |
 | signoff | the configuration, its netlists, the locked limits and the pending list |
-| doc | the datasheet with its curves and the model's table, design notes, the design review and the layout picture |
+| doc | the datasheet with its curves, the model's table and the mismatch grid, design notes, the design review, the layout picture and the limiter attempts' records |
 | tests | tests of the measurements, the model and the loop command, their inputs under cases, and the planted faults under faults |

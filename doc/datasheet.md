@@ -233,8 +233,10 @@ rather than switching.
 
 The model's zero-crossing error at tt is plotted against |G| at 850, 900
 and 950 MHz, with the transistor search of the same CI run at |G| 0.2 and
-0.6. The error grows below |G| 0.2, because the reflected limiter no longer
-limits a small sample and the Gilbert cell's null moves with its amplitude.
+0.6. Below |G| 0.3 the reflected limiter's lag and the Gilbert cell's null
+each move by several degrees with the sample's amplitude, in opposite
+directions, so the model's error at 900 MHz stays within 2.6 deg down to
+|G| 0.1.
 The table of the curves is `model_error.csv` (model figures, written by
 `make model`).
 
@@ -264,27 +266,28 @@ The drawn detector core is shown below (Magic, from the scripts in
 ## 7 Figures not met
 
 Two rows of the project's own block targets are not met on the extracted
-core. They stand in `signoff/pending` with their attempts in the design
-notes.
+core. They stand in `signoff/pending`, recorded as out of reach by the
+limiter attempts E5, E6 and E7 (design notes, sections 16 and 17), and are
+given in the following table.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| Limiter swing at the smallest sample | at least 0.6 V | 0.404 V | ff_hot |
-| Limiter delay spread over the samples | at most 1.5 deg | 6.15 deg | ss_cold |
+| Limiter swing at the smallest sample | at least 0.6 V | 0.315 V | ss_hot |
+| Limiter delay spread over the samples | at most 1.5 deg | 3.02 deg | ss_cold |
 
-The stages of the drawn limiters have their poles near 1 GHz, so a stage
-that turns from a compressed sine into a square between |G| 0.2 and 0.6
-moves its delay by several degrees, and at ff_hot the gain at 950 MHz does
-not limit the 14 mV sample fully. The specification's zero-crossing rows
-are met in spite of it, with the split's resistors RR and RI trimmed
-against the drawn limiters (RR 22.0 um, RI 25.2 um).
+The swing is read at the source followers that drive the Gilbert cell,
+which lose about 3 dB to their body effect, and the limiter's stages still
+turn from a compressed sine into a square between |G| 0.2 and 0.6. The
+specification's zero-crossing rows are met in spite of it, with the split's
+RR at 23.0 um against RI's 25.2 um, the ratio that balances the largest
+errors of `zc_corners` on the extracted core.
 
-The stretch rows are not met either. They gate nothing.
+Two stretch rows are not met. They gate nothing and are given in the
+following table.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| Zero-crossing error, 3 sigma | within 4 deg | 7.66 deg | tt, 950 MHz, gamma 0.2 | extracted |
-| Zero-crossing error over corners | within 4 deg | 4.63 deg | ss_hot, 950 MHz, gamma -0.6 | extracted |
+| Zero-crossing error, 3 sigma | within 4 deg | 4.16 deg | tt, 950 MHz, gamma 0.2 | extracted |
 | Bank Q | at least 15 | 12.1 | ss_hot | schematic |
 
 ## 8 Verification

@@ -446,15 +446,15 @@ passives at 27 C: ss_rclow_low and ss_rclow_high (ss with low res and cap,
 1.71 and 1.89 V), ff_rchigh_low and ff_rchigh_high (ff with high res and
 cap, 1.71 and 1.89 V). The limiter bench drives the extracted core; the
 Gilbert, latch, bank and start-up benches hold their schematic blocks. The
-table is `build/crossings.md` of the run of 2026-12-23 after the limiter's
-re-sizing of section 16 (E5), with the kit buffers' layout capacitance, as
-written by `wigmat/crossings.py`:
+table is `build/crossings.md` of the run of 2026-12-23 on the limiter with
+output followers of section 17 (F3, RR 23.0 um), with the kit buffers'
+layout capacitance, as written by `wigmat/crossings.py`:
 
 | Row | Limit | ss_cold_high | ff_hot_low | ff_cold_low | ss_rclow_low | ss_rclow_high | ff_rchigh_low | ff_rchigh_high | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| limiter_gain | at least 28 dB | 31.7 | 28.2 | 29.5 | 30.4 | 31.1 | 29 | 29.8 | met |
-| limiter_swing | at least 0.6 V | 0.627 | 0.374 | 0.422 | 0.471 | 0.512 | 0.487 | 0.531 | missed at ff_hot_low, ff_cold_low, ss_rclow_low, ss_rclow_high, ff_rchigh_low, ff_rchigh_high |
-| limiter_delay | at most 1.5 deg | 6.26 | 1.83 | 1.67 | 2.74 | 2.78 | 2.58 | 2.62 | missed at ss_cold_high, ff_hot_low, ff_cold_low, ss_rclow_low, ss_rclow_high, ff_rchigh_low, ff_rchigh_high |
+| limiter_gain | at least 28 dB | 32.2 | 28.3 | 30.1 | 30 | 31 | 29.5 | 30.5 | met |
+| limiter_swing | at least 0.6 V | 0.463 | 0.325 | 0.405 | 0.343 | 0.416 | 0.385 | 0.46 | missed at ss_cold_high, ff_hot_low, ff_cold_low, ss_rclow_low, ss_rclow_high, ff_rchigh_low, ff_rchigh_high |
+| limiter_delay | at most 1.5 deg | 2.74 | 1.15 | 3.6 | 1.38 | 2.25 | 2.25 | 2.79 | missed at ss_cold_high, ff_cold_low, ss_rclow_high, ff_rchigh_low, ff_rchigh_high |
 | gilbert_slope | at least 4 mV/deg | 7.17 | 5.58 | 5.24 | 5.51 | 5.51 | 7.18 | 7.18 | met |
 | gilbert_headroom | at least 0 V | 0.144 | 0.111 | 0.148 | 0.127 | 0.127 | 0.131 | 0.131 | met |
 | filter_settle | at most 40 ns | 21.7 | 13.9 | 13.3 | 13.3 | 13.3 | 22.3 | 22.3 | met |
@@ -466,14 +466,13 @@ written by `wigmat/crossings.py`:
 | bias_startup | at most 2 us | 0.851 | 0.853 | 0.891 | 0.885 | 0.849 | 0.85 | 0.845 | met |
 
 Every block but the limiter holds its rows at every crossing. The limiter
-now meets its gain at every crossing, 28.2 dB at ff_hot_low being the
-lowest, and misses its swing and spread there as it does at the locked
-corners (section 16). The spread is worst with slow transistors at -20 C
-(6.26 deg at ss_cold_high, against 6.15 deg at ss_cold), where the swing,
-0.627 V, is met. No crossing makes a block stop working. ss_cold_high is the
-worst case for the limiter's spread and would be the one to lock; its
-limiter rows are listed in `signoff/pending` with those of the locked
-corners.
+meets its gain at every crossing, 28.3 dB at ff_hot_low being the lowest,
+and misses its swing and spread there as it does at the locked corners
+(sections 16 and 17). The spread is worst with fast transistors at -20 C
+(3.60 deg at ff_cold_low, against 3.02 deg at ss_cold), and the swing is
+lowest at ff_hot_low (0.325 V). No crossing makes a block stop working.
+The limiter's swing and spread at the crossings are listed in
+`signoff/pending` with those of the locked corners.
 
 ## 12 Tester mode and the counter's reset
 
@@ -906,13 +905,28 @@ first follower design (W 10 um); the others change it as listed.
 | F1 | followers W 10 um, stage 3 tail 194 um | 27.92 ff_hot | 0.295 ss_hot | 2.76 ss_cold | -1.875 to +1.875 |
 | A | stage 3 load 5.6 um | 28.14 ff_hot | 0.269 ss_hot | 3.26 ss_hot | -4.125 to +3.875 |
 | B | stage 3 tail 223.1 um | 27.73 ff_hot | 0.266 ss_hot | 3.31 ss_hot | not run |
-| C | A and followers W 16 um | 28.57 ff_hot | 0.284 ss_hot | 2.79 ss_hot | -3.875 to +3.375 |
+| C | A and followers W 16 um | 28.57 ff_hot | 0.284 ss_hot | 2.79 ss_hot | -3.875 to +3.625 |
 | D | A and stage 2 at L 0.18 um | 28.33 ss_hot | 0.266 ss_hot | 3.48 ss_hot | not run |
 | E | C and D | 28.79 ss_hot | 0.281 ss_hot | 3.00 ss_hot | -4.125 to +4.125 |
 | G | follower resistors 11.5 um | 27.74 ff_hot only | | | not run |
 | H | follower resistors 5.6 um | 27.97 ff_hot only | | | not run |
 | I | followers W 16 um | 28.34 ff_hot, 29.05 ss_hot | 0.309 ss_hot | 2.31 ff_hot | -1.875 to +1.875 |
 | F2 | followers W 24 um, carried on as F3 | 28.42 ff_hot | 0.318 ss_hot | 2.70 ss_cold | -1.875 to +1.875 |
+
+The `zc_corners` errors of each attempt at each corner, lowest to highest
+over the eight conditions in degrees, are given in the following table
+(the last two rows are the design of the next paragraphs).
+
+| Attempt | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| F1 | -0.875 to +1.125 | -1.625 to +1.625 | -1.875 to +1.875 | -1.125 to +1.375 |
+| A | -1.375 to +1.625 | -1.625 to +1.625 | -4.125 to +3.875 | -2.375 to +2.625 |
+| C | -1.625 to +1.625 | -1.625 to +1.625 | -3.875 to +3.625 | -2.375 to +2.625 |
+| E | -1.625 to +1.875 | -1.125 to +1.375 | -4.125 to +4.125 | -2.625 to +2.875 |
+| I | -0.875 to +1.125 | -1.375 to +1.625 | -1.875 to +1.875 | -1.375 to +1.625 |
+| F2 | -0.875 to +1.125 | -1.125 to +1.375 | -1.875 to +1.875 | -1.375 to +1.625 |
+| F3, RR 22.0 um | -0.875 to +1.125 | -0.875 to +0.875 | -2.375 to +2.125 | -1.625 to +1.875 |
+| F3, RR 23.0 um | -1.625 to +1.875 | -1.375 to +1.625 | -1.875 to +1.625 | -1.375 to +1.875 |
 
 F1 closes both new rows (4.90 deg at ss_hot and 2.35 deg at ff_hot with 20
 samples) but loses 0.95 dB of the limiter's gain at ff_hot, where
@@ -975,7 +989,10 @@ limiter pairs and their resistors with the limiter's bias network. Each
 group ran 20 samples of the zc bench at ss_hot, 950 MHz, gamma -0.6
 (`python3 tools/mismatch_blocks.py 950e6 -0.6 --corner ss_hot --extracted
 --out build/groups`, then `signoff sim build/groups/GROUP/zc.toml zc` for
-each group, outside CI), on E5 and on F2; it was not repeated on F3. The share is the group's variance over that of the run with every
+each group, outside CI), on E5 and on F2; it was not repeated on F3. signoff
+labels these runs "on the schematic", because each variant names its
+edited extraction as the core's netlist; the variant with every device
+varying repeats the sign-off's figure at that point to the digit. The share is the group's variance over that of the run with every
 device varying. The search resolves 0.25 deg, so groups below about
 0.15 deg are at its limit, and the shares on F2 add up to more than the
 whole.
@@ -1066,6 +1083,56 @@ between |G| 0.2 and 0.6 at tt, and the Gilbert cell's null changes the
 other way by about as much. The two cancel in the transistors, and the
 model agrees with them within 0.74 deg at tt (`model_agreement`). The
 split's departure falls to 0.25 deg or less, because RR is closer to RI.
+
+**Mismatch over the whole grid.** `make mismatch` ran the zc bench with
+20 samples (seeds 1 to 20, as in CI) at every corner, 850 and 950 MHz and
+gamma -0.6, -0.2, 0.2 and 0.6 on the extracted core of the kept design
+(672 runs, 33 minutes on eight cores, 2026-12-23, outside CI). Its table,
+written by `wigmat/mismatch.py` and kept as `doc/zc_mismatch.csv`, is
+given below. The 3 sigma worst column is the larger magnitude of mean
+minus and plus 3 sigma.
+
+| Corner | Freq (MHz) | Gamma | Mean (deg) | Sigma (deg) | 3 sigma worst (deg) | Min (deg) | Max (deg) | within 8 deg | within 4 deg (stretch) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 850 | -0.6 | -1.35 | 0.79 | 3.71 | -2.375 | 0.875 | met | met |
+| tt | 850 | -0.2 | -1.36 | 0.67 | 3.38 | -2.375 | -0.125 | met | met |
+| tt | 850 | 0.2 | 1.45 | 0.78 | 3.80 | -0.375 | 2.875 | met | met |
+| tt | 850 | 0.6 | 1.44 | 0.77 | 3.76 | -0.125 | 2.625 | met | met |
+| tt | 950 | -0.6 | -1.24 | 0.73 | 3.43 | -2.375 | 0.875 | met | met |
+| tt | 950 | -0.2 | -1.68 | 0.66 | 3.65 | -2.875 | -0.375 | met | met |
+| tt | 950 | 0.2 | 1.74 | 0.81 | 4.16 | -0.125 | 3.125 | met | missed |
+| tt | 950 | 0.6 | 1.23 | 0.78 | 3.56 | -0.375 | 2.375 | met | met |
+| ss_cold | 850 | -0.6 | -1.44 | 0.64 | 3.35 | -2.375 | -0.125 | met | met |
+| ss_cold | 850 | -0.2 | -0.86 | 0.72 | 3.02 | -1.875 | 0.375 | met | met |
+| ss_cold | 850 | 0.2 | 0.85 | 0.79 | 3.22 | -0.875 | 2.125 | met | met |
+| ss_cold | 850 | 0.6 | 1.49 | 0.74 | 3.71 | -0.125 | 2.875 | met | met |
+| ss_cold | 950 | -0.6 | -1.54 | 0.66 | 3.52 | -2.375 | -0.375 | met | met |
+| ss_cold | 950 | -0.2 | -1.36 | 0.72 | 3.52 | -2.375 | -0.125 | met | met |
+| ss_cold | 950 | 0.2 | 1.25 | 0.78 | 3.60 | -0.625 | 2.625 | met | met |
+| ss_cold | 950 | 0.6 | 1.45 | 0.78 | 3.80 | -0.375 | 2.875 | met | met |
+| ss_hot | 850 | -0.6 | 1.18 | 0.91 | 3.91 | -0.125 | 3.625 | met | met |
+| ss_hot | 850 | -0.2 | -1.74 | 0.65 | 3.69 | -2.625 | -0.625 | met | met |
+| ss_hot | 850 | 0.2 | 1.56 | 0.76 | 3.86 | -0.125 | 2.875 | met | met |
+| ss_hot | 850 | 0.6 | -1.41 | 0.93 | 4.20 | -3.375 | 0.125 | met | missed |
+| ss_hot | 950 | -0.6 | 1.50 | 0.84 | 4.01 | 0.125 | 3.625 | met | missed |
+| ss_hot | 950 | -0.2 | -1.48 | 0.63 | 3.35 | -2.375 | -0.375 | met | met |
+| ss_hot | 950 | 0.2 | 1.19 | 0.85 | 3.73 | -0.625 | 2.875 | met | met |
+| ss_hot | 950 | 0.6 | -1.84 | 0.89 | 4.51 | -3.375 | -0.125 | met | missed |
+| ff_hot | 850 | -0.6 | 0.66 | 0.86 | 3.25 | -0.625 | 2.625 | met | met |
+| ff_hot | 850 | -0.2 | -1.59 | 0.59 | 3.36 | -2.625 | -0.375 | met | met |
+| ff_hot | 850 | 0.2 | 1.81 | 0.76 | 4.09 | 0.125 | 3.375 | met | missed |
+| ff_hot | 850 | 0.6 | -0.53 | 0.85 | 3.07 | -2.125 | 0.625 | met | met |
+| ff_hot | 950 | -0.6 | 0.74 | 0.86 | 3.33 | -0.625 | 2.875 | met | met |
+| ff_hot | 950 | -0.2 | -1.45 | 0.59 | 3.22 | -2.625 | -0.375 | met | met |
+| ff_hot | 950 | 0.2 | 1.61 | 0.76 | 3.89 | -0.125 | 3.125 | met | met |
+| ff_hot | 950 | 0.6 | -0.68 | 0.86 | 3.25 | -2.375 | 0.625 | met | met |
+
+Worst 3 sigma error 4.51 deg at ss_hot, 950 MHz, gamma 0.6. Missed at 0 of 32 points against the limit (within 8 deg) and at 5 against the stretch (within 4 deg).
+
+Every point holds the specification's 8 deg, the mean plus or minus
+3 sigma running from -4.51 to +4.16 deg. Five points miss the 4 deg
+stretch limit, which CI holds at tt only, where 950 MHz, gamma 0.2 misses
+it by 0.16 deg.
 
 **Transmit level.** The coupler's sources take a level in dB from 0 dBm
 (`level_db` in `benches/include/samples.sp`). The error at tt with the
