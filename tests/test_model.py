@@ -194,3 +194,24 @@ def test_the_cell_include_is_dropped():
 def test_missing_include_fails():
     with pytest.raises(OSError):
         model.expand([".include $ROOT/benches/include/nothing.sp"])
+
+
+def test_parallel_runs_keep_their_order():
+    import time
+    slow_first = model.in_parallel(lambda value: (time.sleep(0.05 * (3 - value)), value * 10)[1], [0, 1, 2], 3)
+    assert slow_first == [0, 10, 20]
+    assert model.in_parallel(lambda value: -value, [2, 1], 1) == [-2, -1]
+
+
+def test_parallel_runs_need_a_job():
+    with pytest.raises(model.ModelError):
+        model.in_parallel(lambda value: value, [1], 0)
+
+
+def test_a_failed_parallel_run_fails_the_bench():
+    def work(value):
+        if value == 2:
+            raise model.ModelError("run 2 failed")
+        return value
+    with pytest.raises(model.ModelError, match="run 2"):
+        model.in_parallel(work, [1, 2, 3], 2)

@@ -25,6 +25,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
@@ -265,41 +266,55 @@ class Runner:
             if not path.is_file():
                 raise ModelError(f"missing {path}")
 
-    def run(self, deck, name, params, drop_include=None):
+    def run(self, deck, name, params, drop_include=None, alone=False):
+        """One ngspice run; alone puts it in a folder of its own, so that runs
+        in parallel never share the files that their decks write."""
+        folder = self.folder / name if alone else self.folder
+        folder.mkdir(exist_ok=True)
         title, *body = Path(ROOT, deck).read_text().splitlines()
         lines = [title, f".include {self.header}", f".include {self.netlist}"]
         lines += [f".param {key}={value!r}" for key, value in params.items()]
         lines += expand(body, drop_include)
-        path = self.folder / f"{name}.sp"
+        path = folder / f"{name}.sp"
         path.write_text("\n".join(lines) + "\n")
         try:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True,
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
                                   text=True, timeout=600)
         except subprocess.TimeoutExpired:
             raise ModelError(f"{name}: ngspice timed out")
         log = done.stdout + done.stderr
-        (self.folder / f"{name}.log").write_text(log)
+        (folder / f"{name}.log").write_text(log)
         if done.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|doAnalyses", log, re.MULTILINE):
             raise ModelError(f"{name}: ngspice failed, see {name}.log")
         return log
 
 
-def measure(runner):
+def in_parallel(work, items, jobs):
+    """work(item) for every item, at most jobs at a time, results in order."""
+    if jobs < 1:
+        raise ModelError("jobs must be at least 1")
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(work, items))
+
+
+def measure(runner, jobs=1):
     """Every block parameter of the model at the runner's corner."""
     runner.run("benches/model/split_ac.sp", "split", {})
     freqs, phase_inc, gain_inc = split_transfer(read_table(runner.folder / "split_inc.dat"), "incident")
     _, phase_ref, gain_ref = split_transfer(read_table(runner.folder / "split_ref.dat"), "reflected")
 
-    detector = {}
-    for freq in BAND:
-        for side in (1, -1):
-            name = f"detector_{int(freq / 1e6)}_{'p' if side > 0 else 'm'}"
-            amplitudes = {f"amp{index + 1}": INCIDENT_V * gamma for index, gamma in enumerate(SWEEP_GAMMAS)}
-            runner.run("benches/model/detector_sweep.sp", name,
-                       {"freq": freq, "side": side, "offset": OFFSET, "first": FIRST, "segment": SEGMENT,
-                        **amplitudes})
-            detector[f"{int(freq)} {side:+d}"] = detector_sweep(read_table(runner.folder / "detector.dat"),
-                                                                freq, side)
+    def sweep_detector(case):
+        freq, side = case
+        name = f"detector_{int(freq / 1e6)}_{'p' if side > 0 else 'm'}"
+        amplitudes = {f"amp{index + 1}": INCIDENT_V * gamma for index, gamma in enumerate(SWEEP_GAMMAS)}
+        runner.run("benches/model/detector_sweep.sp", name,
+                   {"freq": freq, "side": side, "offset": OFFSET, "first": FIRST, "segment": SEGMENT,
+                    **amplitudes}, alone=True)
+        return detector_sweep(read_table(runner.folder / name / "detector.dat"), freq, side)
+
+    cases = [(freq, side) for freq in BAND for side in (1, -1)]
+    detector = {f"{int(freq)} {side:+d}": result
+                for (freq, side), result in zip(cases, in_parallel(sweep_detector, cases, jobs))}
     common = float(np.mean([entry["common_mode_v"] for entry in detector.values()]))
 
     log = runner.run("benches/model/latch_null.sp", "latch", {"vcm": common})
@@ -323,7 +338,7 @@ def search(runner, freq, gamma):
     """The zc bench's own search on the transistors."""
     name = f"zc_{label(freq, gamma)}"
     log = runner.run("benches/zc.sp", name, {"freq": freq, "gamma": gamma},
-                     drop_include="build/netlist/wigmat_core.spice")
+                     drop_include="build/netlist/wigmat_core.spice", alone=True)
     value = printed(log, "error_deg")
     if abs(value) >= 50:
         raise ModelError(f"{name}: the latch was undecided during the search")
@@ -352,23 +367,24 @@ def label(freq, gamma):
 # Command bench and model sweep
 # ============================================================================
 
-def bench():
+def bench(jobs=1):
     folder = os.environ.get("SIGNOFF_DIR")
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not (folder and header and netlist):
         raise ModelError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     runner = Runner(folder, header, netlist)
-    parameters = measure(runner)
+    parameters = measure(runner, jobs)
     parameters.corner = os.environ.get("SIGNOFF_CORNER", "")
     Path(folder, "parameters.json").write_text(json.dumps(asdict(parameters), indent=1) + "\n")
 
     lines = []
     predicted, measured = [], []
-    for freq, gamma in CONDITIONS:
+    searched = in_parallel(lambda condition: search(runner, *condition), CONDITIONS, jobs)
+    for (freq, gamma), transistors in zip(CONDITIONS, searched):
         terms = error_terms(parameters, gamma, freq)
         predicted.append(terms["error"])
-        measured.append(search(runner, freq, gamma))
+        measured.append(transistors)
         tag = label(freq, gamma)
         lines += [f"model_{tag} = {terms['error']:.3f}", f"zc_{tag} = {measured[-1]:.3f}",
                   f"split_{tag} = {terms['split']:.3f}", f"delay_{tag} = {terms['delay']:.3f}",
@@ -400,7 +416,8 @@ def sweep(parameters_path, table_path):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m wigmat.model")
     commands = parser.add_subparsers(dest="command")
-    commands.add_parser("bench", help="block runs, model and transistor searches at $SIGNOFF_CORNER")
+    run = commands.add_parser("bench", help="block runs, model and transistor searches at $SIGNOFF_CORNER")
+    run.add_argument("--jobs", type=int, default=1, help="ngspice runs at a time, one thread each")
     table = commands.add_parser("sweep", help="the model alone over |G| and frequency")
     table.add_argument("parameters")
     table.add_argument("--table", required=True)
@@ -409,7 +426,7 @@ def main(argv=None):
         if args.command == "sweep":
             sweep(args.parameters, args.table)
         else:
-            bench()
+            bench(args.jobs)
     except (ModelError, WaveError, KeyError, OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

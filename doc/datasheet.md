@@ -134,8 +134,12 @@ The detector's figures are given in the following table.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Zero-crossing error | resistive load, \|G\| 0.2 and 0.6 both sides, 850 and 950 MHz | -4.63 | -2.88 to 3.38 | 4.63 | deg | extracted |
-| Zero-crossing error, 3 sigma of 20 mismatch samples | tt, \|G\| 0.2 both sides, 850 and 950 MHz | -7.18 | | 7.66 | deg | extracted |
+| Zero-crossing error | resistive load, \|G\| 0.2 and 0.6 both sides, 850 and 950 MHz | -1.88 | -1.63 to 1.88 | 1.88 | deg | extracted |
+| Zero-crossing error, 3 sigma of 20 mismatch samples | tt, \|G\| 0.2 both sides, 850 and 950 MHz | -3.65 | | 4.16 | deg | extracted |
+| Zero-crossing error, 3 sigma of 20 mismatch samples | ss_hot, 950 MHz, gamma -0.6 | -1.01 | | 4.01 | deg | extracted |
+| Zero-crossing error, 3 sigma of 20 mismatch samples | ff_hot, 850 MHz, gamma 0.2 | -0.47 | | 4.09 | deg | extracted |
+| Zero-crossing error, 3 sigma of 20 mismatch samples, every corner | \|G\| 0.2 and 0.6 both sides, 850 and 950 MHz (`make mismatch`) | -4.51 | | 4.16 | deg | extracted |
+| Zero-crossing error against transmit level | tt, -2 to +2 dB from 0 dBm, \|G\| 0.2 and 0.6 | -1.63 | | 1.88 | deg | extracted |
 | Shift under supply ripple | 100 mV pp, 10 MHz square, 1 ns edges, every EN phase, 900 MHz, \|G\| 0.2 | | 0.25 | 0.25 | deg | extracted |
 | VSS bounce under that ripple | | 18.3 | 19.2 | 20.8 | mV | extracted |
 | Detector slope at the latch input | | 5.58 | 6.38 | 7.73 | mV/deg | schematic |
@@ -144,7 +148,13 @@ The detector's figures are given in the following table.
 | Latch offset, 3 sigma of 20 samples | tt | -7.14 | | 6.33 | mV | schematic |
 | Reference current within 5 % after a 1 us supply ramp | | 0.82 | 0.85 | 0.85 | us | schematic |
 
-The ripple search steps in 0.25 deg, so a shift of 0.25 deg is one step.
+The zero-crossing search resolves 0.25 deg. The mismatch rows at every
+corner come from the `make mismatch` run of 2026-12-23 (design notes,
+section 17, outside CI), and the transmit-level row from a zc run at tt
+with the coupler's level moved by 2 dB either way (design notes, section
+17, outside CI), in which the decision point moves by up to 1.5 deg, about
+0.4 deg a dB. The ripple search steps in 0.25 deg, so a shift of 0.25 deg
+is one step.
 
 ### 5.2 Loop
 
