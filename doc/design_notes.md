@@ -1158,3 +1158,15 @@ their printed figures: the dither |G| of `loop` from 0.191 to 0.201, that
 of `loop_band` at 850 MHz from 0.224 to 0.276, its settling from 8 to 7
 periods and the capacitive load's |G| from 0.053 to 0.042. The benches
 keep their 20 ps step.
+
+**CI time.** The first whole CI run on the kept design (`.ci/run` on a
+clean clone of commit e947e84 with an empty HOME, eight cores) passed in
+2081 s, over the 30 minutes that CI aims at: the specification check took
+1406 s, 212 s more than before with the 40 runs of the two new rows, and
+the planted faults 557 s. signoff gives each of the four faults two of the
+eight cores, so `split_short_shunt` ran the model bench at its four
+corners two at a time, about 4.5 minutes each, while the other faults had
+finished within two minutes. The model bench now runs its four detector
+sweeps and its eight searches four at a time (`--jobs 4`), each in a
+folder of its own; at tt it printed the same figures in 72 s of wall time
+against 237 s.
