@@ -72,7 +72,7 @@ below counts falling edges of EN and is checked by the logic bench.
 | TEST falls | the last load is at the 2nd falling edge; counting resumes at the 3rd |
 | CODE_IN | must be stable from 10 ns before to 10 ns after each falling edge |
 | EN rising edge | the latch decides; near the crossing the drawn latch took 1.9 ns to resolve in a tt run outside CI (design notes, section 9) |
-| EN falling edge | CODE steps and the bank switches; the next decision is 50 ns later, and the filter settles to 1 deg within 22.9 ns at every corner (schematic Gilbert bench, CI run on 00917f6) |
+| EN falling edge | CODE steps and the bank switches; the next decision is 50 ns later, and the filter settles to 1 deg within 22.8 ns at every corner (schematic Gilbert bench, CI run on 61266c1) |
 
 A release of RST_N within 1 ns of a falling edge counts from that edge or
 the next. The counter's timing after the stock OpenROAD flow is in the
@@ -81,9 +81,9 @@ results below.
 ## 3 Results
 
 The figures below come from the whole `signoff run signoff/wigmat.toml` in
-the CI run of 2026-12-23 on commit 00917f6 (`.ci/run` on a clean clone with
-an empty HOME and the shared documents beside it, section 4), which ended SIGNOFF OPEN with every failed row in
-`signoff/pending`. The detector core is drawn (design notes, section 9), and
+the CI run of 2026-12-23 on commit 61266c1 (`.ci/run` on a clean clone with
+an empty HOME and the shared documents beside it, section 4), which ended
+SIGNOFF OPEN with every failed row in `signoff/pending`. The detector core is drawn (design notes, section 9), and
 every bench that instantiates `wigmat_core` simulates its extraction. The
 kit buffers are simulated from the kit's SPICE with their drawn layouts'
 capacitance, so the Source column follows signoff's own label. A row that
@@ -100,21 +100,23 @@ The locked rows of the specification:
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Zero-crossing error, 3 sigma of 20 mismatch samples, \|G\| 0.2 | within 8 deg | 7.66 deg | tt, 950 MHz, gamma 0.2 | extracted | met |
-| Zero-crossing error over corners, \|G\| 0.2 to 0.6 | within 8 deg | 4.63 deg | ss_hot, 950 MHz, gamma -0.6 | extracted | met |
-| Zero-crossing error, mismatch (stretch) | within 4 deg | 7.66 deg | tt | extracted | missed, in pending |
-| Zero-crossing error, corners (stretch) | within 4 deg | 4.63 deg | ss_hot | extracted | missed, in pending |
+| Zero-crossing error, 3 sigma of 20 mismatch samples, \|G\| 0.2 | within 8 deg | 4.16 deg | tt, 950 MHz, gamma 0.2 | extracted | met |
+| Zero-crossing error over corners, \|G\| 0.2 to 0.6 | within 8 deg | 1.88 deg | tt, 950 MHz, gamma 0.2 | extracted | met |
+| Zero-crossing error, 3 sigma of 20 samples, slow corner | within 8 deg | 4.01 deg | ss_hot, 950 MHz, gamma -0.6 | extracted | met |
+| Zero-crossing error, 3 sigma of 20 samples, fast corner | within 8 deg | 4.09 deg | ff_hot, 850 MHz, gamma 0.2 | extracted | met |
+| Zero-crossing error, mismatch (stretch) | within 4 deg | 4.16 deg | tt, 950 MHz, gamma 0.2 | extracted | missed, in pending |
+| Zero-crossing error, corners (stretch) | within 4 deg | 1.88 deg | tt, 950 MHz, gamma 0.2 | extracted | met |
 | Shift under 100 mV, 10 MHz supply ripple | 2 deg | 0.25 deg | every corner | extracted | met |
 | Loop settling from code 0, 63+j83 ohm, typical | 16 periods | 7 | tt | schematic bank | met |
 | Loop settling from code 0, every corner | 16 periods | 8 | ff_hot | schematic bank | met |
 | \|G\| at both dither codes | 0.35 | 0.237 | ss_cold | schematic bank | met |
-| Active current, VDDA plus VDDD | 4.6 mA | 4.11 mA | tt | schematic bank, counter from the flow | met |
+| Active current, VDDA plus VDDD | 4.6 mA | 4.18 mA | tt | schematic bank, counter from the flow | met |
 | Decision flips in one tester-mode sweep | exactly 1 | 1 | every corner | schematic bank | met |
 | Lowest bank Q over 16 codes | 10 | 12.1 | ss_hot | schematic | met |
 | Lowest bank Q (stretch) | 15 | 12.1 | ss_hot | schematic | missed, in pending |
 | Largest switch junction forward voltage | 0 V | -0.065 V | ss_cold | schematic | met |
 | Reference within 5 % after the supply ramp | 2 us | 0.85 us | tt | schematic | met |
-| Model against transistors | 2 deg | 0.46 deg | tt | model, schematic latch | met |
+| Model against transistors | 2 deg | 0.74 deg | tt | model, schematic latch | met |
 | Logic bench failures | 0 | 0 of 5510 checks | Icarus | RTL | met |
 | Setup slack, slow and fast corners, 5 % derate | 0 ns | 0.49 ns | slow | stock flow | met |
 | Hold slack, slow and fast corners, 5 % derate | 0 ns | 0.12 ns | fast | stock flow | met |
@@ -125,26 +127,30 @@ schematic. The project's own rows in the same run:
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Model's predicted zero-crossing error | within 8 deg | -4.77 deg | ss_hot | model, schematic latch | met |
+| Model's predicted zero-crossing error | within 8 deg | -2.30 deg | ss_hot | model, schematic latch | met |
 | Loop at 850 and 950 MHz, settling | 16 periods | 8 | tt, 850 MHz | schematic bank | met |
 | Loop at 850 and 950 MHz, dither \|G\| | 0.35 | 0.260 | ss_hot, 950 MHz | schematic bank | met |
 | Loop on 63-j83 ohm, dither \|G\| | 0.35 | 0.053 | tt | schematic bank | met |
-| Loop after a 1 us supply ramp | 16 periods | 8 | ff_hot | schematic bank | met |
-| Limiter gain at 950 MHz | 28 dB | 28.87 dB | ff_hot | extracted | met |
-| Limiter swing at the smallest sample | 0.6 V | 0.404 V | ff_hot | extracted | missed, in pending |
-| Limiter delay spread over the samples | 1.5 deg | 6.15 deg | ss_cold | extracted | missed, in pending |
+| Loop after a 1 us supply ramp | 16 periods | 10 | ff_hot | schematic bank | met |
+| Limiter gain at 950 MHz | 28 dB | 29.03 dB | ss_hot | extracted | met |
+| Limiter swing at the smallest sample | 0.6 V | 0.315 V | ss_hot | extracted | missed, out of reach, in pending |
+| Limiter delay spread over the samples | 1.5 deg | 3.02 deg | ss_cold | extracted | missed, out of reach, in pending |
 | Latch offset, 3 sigma of 20 samples | 8 mV | -7.14 mV | tt | schematic | met |
 | Bank oxide voltage | 1.95 V | 1.933 V | ff_hot | schematic | met |
 | Bank junction and oxide, 12.5 ohm antenna, 950 MHz | 0 V, 1.95 V | -0.033 V, 1.933 V | ss_cold, ff_hot | schematic | met |
 | Detector slope, headroom, filter settling and residue | | all met | | schematic | met |
 
-The limiter was re-sized from a stage budget of the extracted core (design
-notes, section 16). Its gain is now met at every corner and crossing. Its
-swing and delay spread stay pending after seven recorded attempts on the
-extracted core, with runs that show them out of reach of the layout and of
-the current left under the 4.6 mA limit. The split keeps its trim of RR
-against RI, listed in `signoff/pending`, because `zc_mismatch` misses
-without it.
+Source followers on the limiters' outputs drive the Gilbert cell (design
+notes, section 17). They took the zero-crossing error at 3 sigma from
+9.72 to 4.01 deg at ss_hot, 950 MHz, gamma -0.6, and from 8.07 to 4.09 deg
+at ff_hot, 850 MHz, gamma 0.2, and the spread over the corners from
+4.63 to 1.88 deg. `make mismatch`, outside CI, holds every corner, band
+edge and load side within 8 deg (worst 4.51 deg at ss_hot, 950 MHz,
+gamma 0.6). The split's RR is 23.0 um against RI's 25.2 um, the length
+that balances the largest `zc_corners` errors on the extracted core. The
+limiter's gain is met at every corner and crossing. Its swing and delay
+spread are recorded as out of reach by the attempts E5, E6 and E7 and stay
+in `signoff/pending`.
 
 The four planted faults of `signoff/wigmat.toml` were each caught in the
 same run (design notes, section 15). The drawn core alone is judged by
@@ -156,7 +162,7 @@ lvs.
 
 The loop bench printed the active current at every corner (extracted core,
 schematic bank, with the counter's 7.8 uA from the flow's power report at
-10 MHz): 4.11 mA at tt, 3.11 mA at ss_cold, 3.90 mA at ss_hot and 5.71 mA at
+10 MHz): 4.18 mA at tt, 3.22 mA at ss_cold, 3.83 mA at ss_hot and 5.66 mA at
 ff_hot. The specification sets the current at tt only. The bias cell scales
 the limiter tails with the resistors, which makes ff_hot the highest.
 
@@ -175,37 +181,38 @@ Notes on the runs:
   tt run near the crossing, outside CI, the drawn latch took 1.9 ns to
   reach the rail (design notes, section 9).
 
-Each bench's CPU time at tt is given below, from one `signoff sim` of that
-bench alone on an otherwise idle machine on 2026-12-23, in a CI clone of
-commit 4cc82f1, whose benches and netlists are those of 00917f6
-(`/usr/bin/time` around the command, user plus system, one ngspice thread).
+Each bench's CPU time at tt is given below, from one `signoff sim` of each
+bench on commit 61266c1's netlists on 2026-12-23, five at a time on eight
+cores (`/usr/bin/time` around the command, user plus system, one ngspice
+thread a run).
 
 | Bench | CPU | Budget |
 |---|---|---|
-| zc on the extracted core (one search, 7 decisions) | 27 s | 60 s |
-| ripple on the extracted core (9 searches) | 2.9 min | 5 min |
-| loop on the extracted core | 3.4 min | 3 min |
-| tester on the extracted core, through tester mode | 2.9 min | 3 min |
-| model (block runs and eight searches) | 3.5 min | 5 min a corner |
+| zc on the extracted core (one search, 7 decisions) | 24 s | 60 s |
+| ripple on the extracted core (9 searches) | 2.8 min | 5 min |
+| loop on the extracted core | 3.0 min | 3 min |
+| tester on the extracted core, through tester mode | 3.1 min | 3 min |
+| model (block runs and eight searches, four at a time) | 3.7 min (65 s wall) | 5 min a corner |
 | logic (Icarus) | 1.5 s | 1 min |
 | flow (stock OpenROAD flow, two cores, and timing at three corners) | 66 s (54 s wall) | 10 min |
 
-The loop bench is over its budget by 0.4 min: it runs 2.45 us of the
-extracted core and the bank at steps of at most 20 ps. The ripple search's
-cap of 50 ps (design notes, section 9) was not tried on it.
+The logic and flow figures are from single runs on commit 4cc82f1, whose
+logic is unchanged. The tester bench is over its budget by 0.1 min: it
+runs 2.28 us of the extracted core and the bank at steps of at most 20 ps.
+The ripple search's cap of 50 ps was tried on the loop and tester benches
+and moved their printed figures (design notes, section 17), so they keep
+their 20 ps step.
 
-The CI run (`.ci/run` on a clean clone of commit 00917f6 with an empty
-HOME, eight cores, 2026-12-23) took 1771 s of wall time, within the 30
-minutes that CI aims at by 29 s. The specification check of
-`signoff/wigmat.toml` took 1194 s and its four planted faults 484 s, the
-specification check of `signoff/wigmat_core.toml` 60 s and its fault 10 s,
-and 154 Python tests passed. The later commits move the netlist keys of
-`signoff/wigmat.toml` unchanged into `signoff/wigmat.netlists.toml`, which
-the crossings and `make loop` include as well, and change documents. They
-were checked by `signoff validate`, the lock check, one zc search at tt
-(3.125 deg, as in CI), `make crossings`, `make loop` (dither codes 2 and 3,
-|G| 0.191, settled after 7 periods, as the loop bench in CI) and the Python
-tests, not by a whole CI run.
+The CI run (`.ci/run` on a clean clone of commit 61266c1 with an empty
+HOME, eight cores, 2026-12-23) took 1599 s of wall time, within the 30
+minutes that CI aims at. The specification check of `signoff/wigmat.toml`
+took 1366 s and its four planted faults 150 s, the specification check of
+`signoff/wigmat_core.toml` 53 s and its fault 10 s, and 249 Python tests
+passed. The run before it, on commit e947e84, had the same figures and took
+2081 s, 557 s of it in the faults, because each fault gets two of the eight
+cores and the model bench then ran its four corners two at a time; the
+model bench now runs its block runs and searches four at a time (design
+notes, section 17). The commits after 61266c1 change documents only.
 
 ## 4 Commands
 

@@ -119,7 +119,7 @@ once (section 5.2).
 
 ## 5 Electrical characteristics
 
-Every figure below comes from the CI run of 2026-12-23 on commit 00917f6
+Every figure below comes from the CI run of 2026-12-23 on commit 61266c1
 (`signoff run signoff/wigmat.toml`, section 8), unless another run is
 named. The locked corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -20 C),
 ss_hot (1.71 V, 85 C) and ff_hot (1.89 V, 85 C), with slow passives at the
@@ -141,9 +141,9 @@ The detector's figures are given in the following table.
 | Zero-crossing error, 3 sigma of 20 mismatch samples, every corner | \|G\| 0.2 and 0.6 both sides, 850 and 950 MHz (`make mismatch`) | -4.51 | | 4.16 | deg | extracted |
 | Zero-crossing error against transmit level | tt, -2 to +2 dB from 0 dBm, \|G\| 0.2 and 0.6 | -1.63 | | 1.88 | deg | extracted |
 | Shift under supply ripple | 100 mV pp, 10 MHz square, 1 ns edges, every EN phase, 900 MHz, \|G\| 0.2 | | 0.25 | 0.25 | deg | extracted |
-| VSS bounce under that ripple | | 18.3 | 19.2 | 20.8 | mV | extracted |
+| VSS bounce under that ripple | | 17.5 | 18.9 | 21.1 | mV | extracted |
 | Detector slope at the latch input | | 5.58 | 6.38 | 7.73 | mV/deg | schematic |
-| Filter settling to 1 deg after a phase step | | 13.9 | 17.7 | 22.9 | ns | schematic |
+| Filter settling to 1 deg after a phase step | | 13.9 | 17.7 | 22.8 | ns | schematic |
 | Residue at twice the carrier | | 0.050 | 0.088 | 0.139 | deg | schematic |
 | Latch offset, 3 sigma of 20 samples | tt | -7.14 | | 6.33 | mV | schematic |
 | Reference current within 5 % after a 1 us supply ramp | | 0.82 | 0.85 | 0.85 | us | schematic |
@@ -168,9 +168,9 @@ figures are given in the following table.
 | Settling at the band edges | 850 and 950 MHz | 6 | 6 to 8 | 8 | EN periods | extracted |
 | \|G\| at the dither codes, band edges | 850 and 950 MHz | 0.163 | 0.224 to 0.247 | 0.260 | | extracted |
 | \|G\| at the dither codes, 63-j83 ohm antenna | 900 MHz | 0.035 | 0.053 | 0.053 | | extracted |
-| Settling after a 1 us supply ramp, from reset | 900 MHz | 6 | 7 | 8 | EN periods | extracted |
+| Settling after a 1 us supply ramp, from reset | 900 MHz | 6 | 7 | 10 | EN periods | extracted |
 | Decision flips in a tester sweep of codes 0 to 15 | 900 MHz | 1 | 1 | 1 | | extracted |
-| Largest bank junction forward voltage over the tester run | sweep, then jumps 15 to 0 to 15 | -0.131 | -0.103 | -0.068 | V | extracted core, schematic bank |
+| Largest bank junction forward voltage over the tester run | sweep, then jumps 15 to 0 to 15 | -0.136 | -0.103 | -0.068 | V | extracted core, schematic bank |
 | Largest bank gate-oxide voltage over the tester run | sweep, then jumps 15 to 0 to 15 | 1.68 | 1.78 | 1.87 | V | extracted core, schematic bank |
 
 Settling counts every period from the first decision, the periods in which
@@ -185,7 +185,7 @@ no current in the simulation.
 
 | Corner | tt | ss_cold | ss_hot | ff_hot | Unit | Source |
 |---|---|---|---|---|---|---|
-| Active current | 4.11 | 3.11 | 3.90 | 5.71 | mA | extracted core, schematic bank |
+| Active current | 4.18 | 3.22 | 3.83 | 5.66 | mA | extracted core, schematic bank |
 
 The specification sets the active current at tt (4.6 mA or less). The
 bias cell scales the limiter tails with the resistors, which makes ff_hot
@@ -229,9 +229,9 @@ figures are given in the following table.
 
 | Parameter | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|
-| Largest difference between model and transistors | 0.31 | 0.46 | 0.46 | deg | model and extracted |
-| Largest predicted zero-crossing error, magnitude | 2.20 | 3.25 | 4.77 | deg | model |
-| Decision noise, rms (estimate from .noise) | 0.036 | 0.038 | 0.040 | deg | model |
+| Largest difference between model and transistors | 0.56 | 0.74 | 0.74 | deg | model and extracted |
+| Largest predicted zero-crossing error, magnitude | 1.72 | 2.17 | 2.30 | deg | model |
+| Decision noise, rms (estimate from .noise) | 0.043 | 0.044 | 0.048 | deg | model |
 
 The noise is an estimate: ngspice has no periodic noise analysis, and
 `.noise` runs with the core at rest, where the Gilbert cell is balanced
