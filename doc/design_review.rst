@@ -284,7 +284,7 @@ The findings are listed in the following table.
        ff_hot, 850 MHz, gamma 0.2, while CI judged mismatch at tt alone.
      - serious
      - Source followers on the limiter outputs drive the Gilbert cell
-       (design notes, section 17). The same points give 3.92 and 2.78 deg.
+       (design notes, section 17). The same points give 4.01 and 4.09 deg.
      - ``zc_mismatch_slow``, ``zc_mismatch_fast`` in CI; ``make mismatch``
        over every corner, band edge and end of the \|G\| range
    * - R17

@@ -989,13 +989,13 @@ limiter pairs and their resistors with the limiter's bias network. Each
 group ran 20 samples of the zc bench at ss_hot, 950 MHz, gamma -0.6
 (`python3 tools/mismatch_blocks.py 950e6 -0.6 --corner ss_hot --extracted
 --out build/groups`, then `signoff sim build/groups/GROUP/zc.toml zc` for
-each group, outside CI), on E5 and on F2; it was not repeated on F3. signoff
-labels these runs "on the schematic", because each variant names its
-edited extraction as the core's netlist; the variant with every device
-varying repeats the sign-off's figure at that point to the digit. The share is the group's variance over that of the run with every
-device varying. The search resolves 0.25 deg, so groups below about
-0.15 deg are at its limit, and the shares on F2 add up to more than the
-whole.
+each group, outside CI), on E5 and on F2; it was not repeated on F3.
+signoff labels these runs "on the schematic", because each variant names
+its edited extraction as the core's netlist; the variant with every device
+varying repeats the sign-off's figure at that point to the digit. The
+share is the group's variance over that of the run with every device
+varying. The search resolves 0.25 deg, so groups below about 0.15 deg are
+at its limit, and the shares on F2 add up to more than the whole.
 
 | Group | E5 sigma deg | E5 share | F2 sigma deg | F2 share |
 |---|---|---|---|---|
@@ -1015,8 +1015,8 @@ With the followers that share falls to a fifth, and the bias cell, whose
 IB1 and IB2 mirrors feed the two limiters, is the largest. No mirror was
 resized in this round. All four zero-crossing rows already hold with
 margin, and doubling the mirrors' area means 8 more units in the bias
-cell's pfet row, which pushes its start-up device out of the cell, and
-0.05 mA more. By the shares above it would cut sigma by about a fifth.
+cell's pfet row, which pushes its start-up device out of the cell (a trial
+of the layout script did, and failed LVS), and 0.05 mA more. By the shares above it would cut sigma by about a fifth.
 
 **The split's trim.** `tools/split_trim.py` interpolates each of the 32
 `zc_corners` conditions between two runs that differ only in RR, and
