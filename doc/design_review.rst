@@ -131,11 +131,11 @@ The findings are listed in the following table.
      - Listed in the bench's as_printed so that its sign is explicit.
      - ``bank_junction``
    * - R1
-     - A 12.5 ohm antenna (|G| 0.6): passing code 2 to 5 at 950 MHz the bank
+     - A 12.5 ohm antenna (\|G\| 0.6): passing code 2 to 5 at 950 MHz the bank
        sees 1.45 V peak on BANK_A and 0.83 V at an on branch's midpoint,
        against 0.98 and 0.42 V for 63+j83 ohm.
      - serious
-     - Swings derived over every load up to |G| 0.6 and the band; the bank's
+     - Swings derived over every load up to \|G\| 0.6 and the band; the bank's
        bias is set for them.
      - ``bank_low_r_junction``, ``bank_low_r_oxide``
    * - R2
@@ -241,7 +241,7 @@ The findings are listed in the following table.
    * - R12
      - Model from the schematic blocks: the drawn limiters lag nearly
        70 deg more than their schematics at 850 MHz, and the Gilbert cell's
-       null moves 4 to 5 deg between |G| 0.2 and 0.6, so a model fed from the
+       null moves 4 to 5 deg between \|G\| 0.2 and 0.6, so a model fed from the
        schematic blocks or from one amplitude misses the extracted core by
        more than 2 deg.
      - serious
