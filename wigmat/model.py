@@ -283,9 +283,10 @@ class Runner:
         except subprocess.TimeoutExpired:
             raise ModelError(f"{name}: ngspice timed out")
         log = done.stdout + done.stderr
-        (folder / f"{name}.log").write_text(log)
+        log_path = folder / f"{name}.log"
+        log_path.write_text(log)
         if done.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|doAnalyses", log, re.MULTILINE):
-            raise ModelError(f"{name}: ngspice failed, see {name}.log")
+            raise ModelError(f"{name}: ngspice failed, see {log_path.relative_to(self.folder)}")
         return log
 
 
