@@ -212,7 +212,12 @@ passed. The run before it, on commit e947e84, had the same figures and took
 2081 s, 557 s of it in the faults, because each fault gets two of the eight
 cores and the model bench then ran its four corners two at a time; the
 model bench now runs its block runs and searches four at a time (design
-notes, section 17). The commits after 61266c1 change documents only.
+notes, section 17). A later run in the same way on commit 80a1ae6, whose
+commits after 61266c1 change documents only, gave the same figures in
+1446 s (specification check 1209 s, faults 152 s, 249 tests). The commit
+after 80a1ae6 changes only the message that names a failed model run's log,
+and was checked by the model's tests and one failing run by hand, not by a
+whole CI run.
 
 ## 4 Commands
 
