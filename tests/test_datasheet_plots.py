@@ -149,7 +149,7 @@ def test_repeated_code_line_fails(tmp_path):
 
 
 def test_bank_gives_sixteen_values_in_code_order():
-    q, cap_pf = plots.read_bank(SIGNOFF / "spec" / "bank" / "tt" / "run.log")
+    q, cap_pf = plots.read_bank(SIGNOFF / "spec" / "bank" / "tt" / "post.log")
     assert len(q) == len(cap_pf) == 16
     assert q[0] == 30.5
     assert q[2] == 28.8
@@ -160,16 +160,16 @@ def test_bank_gives_sixteen_values_in_code_order():
 
 
 def test_bank_with_fifteen_codes_fails(tmp_path):
-    path = tmp_path / "run.log"
-    lines = (SIGNOFF / "spec" / "bank" / "tt" / "run.log").read_text().splitlines()
+    path = tmp_path / "post.log"
+    lines = (SIGNOFF / "spec" / "bank" / "tt" / "post.log").read_text().splitlines()
     path.write_text("\n".join(line for line in lines if not line.startswith(("q15 ", "cap_pf_15 "))))
     with pytest.raises(plots.PlotError, match="15 qN values"):
         plots.read_bank(path)
 
 
 def test_garbled_bank_number_fails(tmp_path):
-    path = tmp_path / "run.log"
-    path.write_text((SIGNOFF / "spec" / "bank" / "tt" / "run.log").read_text().replace("q7 = 25.8", "q7 = 25.8x"))
+    path = tmp_path / "post.log"
+    path.write_text((SIGNOFF / "spec" / "bank" / "tt" / "post.log").read_text().replace("q7 = 25.8", "q7 = 25.8x"))
     with pytest.raises(plots.PlotError, match="'25.8x' is not a number"):
         plots.read_bank(path)
 
@@ -249,8 +249,8 @@ def test_all_three_plots_drawn(tmp_path):
     ("zc_error.png", ("model_error.csv", "latch_deg,", "latch,")),
     ("loop_codes.png", ("signoff/spec/loop_band/tt_freq_950000000.0/post.log", "code_7 = 2\n", "")),
     ("loop_codes.png", ("signoff/spec/loop/tt/post.log", None, None)),
-    ("bank.png", ("signoff/spec/bank/ss_hot/run.log", "cap_pf_3 = 0.845", "cap_pf_3 = nan")),
-    ("bank.png", ("signoff/spec/bank/tt/run.log", None, None)),
+    ("bank.png", ("signoff/spec/bank/ss_hot/post.log", "cap_pf_3 = 0.845", "cap_pf_3 = nan")),
+    ("bank.png", ("signoff/spec/bank/tt/post.log", None, None)),
 ])
 def test_broken_input_fails_only_its_plot(tmp_path, capsys, broken, change):
     cases = copy_cases(tmp_path)

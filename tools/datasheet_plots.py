@@ -352,8 +352,8 @@ def bank(signoff, model, limits_path):
     folder = signoff / "spec" / "bank"
     q_min = limit(read_limits(limits_path), "bank_q", "min")
     corners = sorted(path.name for path in folder.glob("*") if path.is_dir() and path.name != TYPICAL)
-    q, cap_pf = read_bank(folder / TYPICAL / "run.log")
-    others = {corner: read_bank(folder / corner / "run.log")[0] for corner in corners}
+    q, cap_pf = read_bank(folder / TYPICAL / "post.log")
+    others = {corner: read_bank(folder / corner / "post.log")[0] for corner in corners}
 
     figure, axes = figure_and_axes()
     codes = np.arange(CODES)
@@ -382,7 +382,7 @@ def bank(signoff, model, limits_path):
     axes.set_ylabel("Q")
     capacitance.set_ylabel("Capacitance (pF)")
     figure.tight_layout()
-    return figure, [folder / corner / "run.log" for corner in [TYPICAL] + corners] + [limits_path]
+    return figure, [folder / corner / "post.log" for corner in [TYPICAL] + corners] + [limits_path]
 
 
 PLOTS = {"zc_error.png": zc_error, "loop_codes.png": loop_codes, "bank.png": bank}

@@ -1,5 +1,5 @@
 # ============================================================================
-# post.py: figures of the loop and tester benches from their tables
+# post.py: figures of the loop, tester and bank benches from tables
 # ============================================================================
 
 import argparse
@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 from wigmat import loopfig
+from wigmat.bank import bank_figures
 from wigmat.waves import WaveError, read_table
 
 
@@ -48,11 +49,13 @@ def tester_figures(table, high):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m wigmat.post")
-    parser.add_argument("bench", choices=["loop", "tester"])
+    parser.add_argument("bench", choices=["loop", "tester", "bank"])
     parser.add_argument("--freq", type=float, help="carrier in Hz; default: $SIGNOFF_FREQ")
     parser.add_argument("--table", help="default: BENCH.dat; a relative path is in $SIGNOFF_DIR")
     parser.add_argument("--vddd", type=float, help="default: $SIGNOFF_VDDD")
     parser.add_argument("--after", type=float, default=0.0, help="count decisions after this time (s)")
+    parser.add_argument("--step", type=float, default=100e-9, help="bank: time each code is held (s)")
+    parser.add_argument("--read-end", type=float, default=96e-9, help="bank: end of each reading after its step (s)")
     args = parser.parse_args(argv)
 
     folder = os.environ.get("SIGNOFF_DIR", ".")
@@ -62,13 +65,15 @@ def main(argv=None):
             raise WaveError("no digital supply level: give --vddd or set SIGNOFF_VDDD")
         high = args.vddd if args.vddd is not None else float(os.environ["SIGNOFF_VDDD"])
         freq = args.freq
-        if args.bench == "loop" and freq is None:
+        if args.bench in ("loop", "bank") and freq is None:
             if "SIGNOFF_FREQ" not in os.environ:
                 raise WaveError("no carrier frequency: give --freq or set SIGNOFF_FREQ")
             freq = float(os.environ["SIGNOFF_FREQ"])
         table = read_table(path)
         if args.bench == "loop":
             lines = loop_figures(table, freq, high, args.after)
+        elif args.bench == "bank":
+            lines = bank_figures(table, freq, high, args.step, args.read_end)
         else:
             lines = tester_figures(table, high)
     except WaveError as error:

@@ -12,8 +12,10 @@
 * VDDA's level too, so it is fed from the corner's vdd.
 vvddd vddd_pkg 0 {vdd}
 lvddd vddd_pkg vddd_w 1n
-rvddd vddd_w VDDD 0.5
-lvss VSS vss_w 1n
+rvddd vddd_w vddd_pin 0.5
+vsense_vddd vddd_pin VDDD 0
+vsense_vss VSS vss_pin 0
+lvss vss_pin vss_w 1n
 rvss vss_w 0 0.5
 
 * ============================================================================
