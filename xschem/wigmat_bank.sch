@@ -12,14 +12,14 @@ C {iopin.sym} -600 -640 0 0 {name=p5 lab=B2}
 C {iopin.sym} -600 -600 0 0 {name=p6 lab=B3}
 C {iopin.sym} -600 -560 0 0 {name=p7 lab=VDDD}
 C {iopin.sym} -600 -520 0 0 {name=p8 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -400 -500 0 0 {name=RT W=0.35 L=327.62 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -400 -500 0 0 {name=RT W=0.35 L=32.76 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -400 -530 0 1 {name=l3 lab=VDDD}
 C {lab_pin.sym} -400 -470 0 1 {name=l4 lab=VSD}
 C {lab_pin.sym} -420 -500 0 0 {name=l5 lab=VSS}
-T {switch source/drain level} -375 -485 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -400 -380 0 0 {name=RM W=0.35 L=173.05 model=res_high_po spiceprefix=X mult=1}
+T {switch source/drain level, 35 uA to stay put under a step's channel charge} -375 -485 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -400 -380 0 0 {name=RM W=0.35 L=17.31 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -400 -410 0 1 {name=l6 lab=VSD}
-C {lab_pin.sym} -400 -350 0 1 {name=l7 lab=VPW}
+C {lab_pin.sym} -400 -350 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} -420 -380 0 0 {name=l8 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} -400 -260 0 0 {name=RB W=0.35 L=1 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -400 -290 0 1 {name=l9 lab=VPW}
@@ -85,7 +85,7 @@ C {lab_pin.sym} 120 30 0 1 {name=l29 lab=NM0}
 C {lab_pin.sym} 80 0 0 0 {name=l30 lab=GA0}
 C {lab_pin.sym} 120 0 0 1 {name=l31 lab=PA0}
 T {30 ohm on at Vgs 1.1 V} 145 15 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=RGA0 W=0.35 L=38.79 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=RGA0 W=0.35 L=158.16 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 170 0 1 {name=l32 lab=GD0}
 C {lab_pin.sym} 0 230 0 1 {name=l33 lab=GA0}
 C {lab_pin.sym} -20 200 0 0 {name=l34 lab=VSS}
@@ -128,7 +128,7 @@ C {lab_pin.sym} 820 -30 0 1 {name=l45 lab=NM0}
 C {lab_pin.sym} 820 30 0 1 {name=l46 lab=NB0}
 C {lab_pin.sym} 780 0 0 0 {name=l47 lab=GB0}
 C {lab_pin.sym} 820 0 0 1 {name=l48 lab=PB0}
-C {sky130_fd_pr/res_high_po.sym} 700 200 0 0 {name=RGB0 W=0.35 L=38.79 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 200 0 0 {name=RGB0 W=0.35 L=158.16 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 170 0 1 {name=l49 lab=GD0}
 C {lab_pin.sym} 700 230 0 1 {name=l50 lab=GB0}
 C {lab_pin.sym} 680 200 0 0 {name=l51 lab=VSS}
@@ -148,7 +148,7 @@ C {capa.sym} 1200 200 0 0 {name=CSB0
 value=32.2f}
 C {lab_pin.sym} 1200 230 0 1 {name=l60 lab=VSS}
 C {lab_pin.sym} 1200 170 0 1 {name=l61 lab=DB0}
-C {sky130_fd_pr/res_high_po.sym} 200 450 0 0 {name=RS00 W=0.35 L=152.54 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 450 0 0 {name=RS00 W=0.35 L=610.16 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 420 0 1 {name=l62 lab=VSD}
 C {lab_pin.sym} 200 480 0 1 {name=l63 lab=NA0}
 C {lab_pin.sym} 180 450 0 0 {name=l64 lab=VSS}
@@ -161,7 +161,7 @@ device="ceramic capacitor"}
 C {lab_pin.sym} 300 420 0 1 {name=l65 lab=NA0}
 C {lab_pin.sym} 300 480 0 1 {name=l66 lab=VSS}
 T {wire estimate} 325 465 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 450 0 0 {name=RS01 W=0.35 L=152.54 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 450 0 0 {name=RS01 W=0.35 L=610.16 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 420 0 1 {name=l67 lab=VSD}
 C {lab_pin.sym} 600 480 0 1 {name=l68 lab=NM0}
 C {lab_pin.sym} 580 450 0 0 {name=l69 lab=VSS}
@@ -173,7 +173,7 @@ device="ceramic capacitor"}
 C {lab_pin.sym} 700 420 0 1 {name=l70 lab=NM0}
 C {lab_pin.sym} 700 480 0 1 {name=l71 lab=VSS}
 T {wire estimate} 725 465 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 450 0 0 {name=RS02 W=0.35 L=152.54 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 450 0 0 {name=RS02 W=0.35 L=610.16 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 420 0 1 {name=l72 lab=VSD}
 C {lab_pin.sym} 1000 480 0 1 {name=l73 lab=NB0}
 C {lab_pin.sym} 980 450 0 0 {name=l74 lab=VSS}
@@ -285,7 +285,7 @@ C {lab_pin.sym} 2120 30 0 1 {name=l98 lab=NM1}
 C {lab_pin.sym} 2080 0 0 0 {name=l99 lab=GA1}
 C {lab_pin.sym} 2120 0 0 1 {name=l100 lab=PA1}
 T {15 ohm on at Vgs 1.1 V} 2145 15 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 200 0 0 {name=RGA1 W=0.35 L=17.59 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 200 0 0 {name=RGA1 W=0.35 L=73.36 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 170 0 1 {name=l101 lab=GD1}
 C {lab_pin.sym} 2000 230 0 1 {name=l102 lab=GA1}
 C {lab_pin.sym} 1980 200 0 0 {name=l103 lab=VSS}
@@ -328,7 +328,7 @@ C {lab_pin.sym} 2820 -30 0 1 {name=l114 lab=NM1}
 C {lab_pin.sym} 2820 30 0 1 {name=l115 lab=NB1}
 C {lab_pin.sym} 2780 0 0 0 {name=l116 lab=GB1}
 C {lab_pin.sym} 2820 0 0 1 {name=l117 lab=PB1}
-C {sky130_fd_pr/res_high_po.sym} 2700 200 0 0 {name=RGB1 W=0.35 L=17.59 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2700 200 0 0 {name=RGB1 W=0.35 L=73.36 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2700 170 0 1 {name=l118 lab=GD1}
 C {lab_pin.sym} 2700 230 0 1 {name=l119 lab=GB1}
 C {lab_pin.sym} 2680 200 0 0 {name=l120 lab=VSS}
@@ -348,7 +348,7 @@ C {capa.sym} 3200 200 0 0 {name=CSB1
 value=49.2f}
 C {lab_pin.sym} 3200 230 0 1 {name=l129 lab=VSS}
 C {lab_pin.sym} 3200 170 0 1 {name=l130 lab=DB1}
-C {sky130_fd_pr/res_high_po.sym} 2200 450 0 0 {name=RS10 W=0.35 L=74.47 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2200 450 0 0 {name=RS10 W=0.35 L=297.88 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2200 420 0 1 {name=l131 lab=VSD}
 C {lab_pin.sym} 2200 480 0 1 {name=l132 lab=NA1}
 C {lab_pin.sym} 2180 450 0 0 {name=l133 lab=VSS}
@@ -361,7 +361,7 @@ device="ceramic capacitor"}
 C {lab_pin.sym} 2300 420 0 1 {name=l134 lab=NA1}
 C {lab_pin.sym} 2300 480 0 1 {name=l135 lab=VSS}
 T {wire estimate} 2325 465 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2600 450 0 0 {name=RS11 W=0.35 L=74.47 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2600 450 0 0 {name=RS11 W=0.35 L=297.88 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2600 420 0 1 {name=l136 lab=VSD}
 C {lab_pin.sym} 2600 480 0 1 {name=l137 lab=NM1}
 C {lab_pin.sym} 2580 450 0 0 {name=l138 lab=VSS}
@@ -373,7 +373,7 @@ device="ceramic capacitor"}
 C {lab_pin.sym} 2700 420 0 1 {name=l139 lab=NM1}
 C {lab_pin.sym} 2700 480 0 1 {name=l140 lab=VSS}
 T {wire estimate} 2725 465 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3000 450 0 0 {name=RS12 W=0.35 L=74.47 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3000 450 0 0 {name=RS12 W=0.35 L=297.88 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3000 420 0 1 {name=l141 lab=VSD}
 C {lab_pin.sym} 3000 480 0 1 {name=l142 lab=NB1}
 C {lab_pin.sym} 2980 450 0 0 {name=l143 lab=VSS}
@@ -485,7 +485,7 @@ C {lab_pin.sym} 4120 30 0 1 {name=l167 lab=NM2}
 C {lab_pin.sym} 4080 0 0 0 {name=l168 lab=GA2}
 C {lab_pin.sym} 4120 0 0 1 {name=l169 lab=PA2}
 T {7.5 ohm on at Vgs 1.1 V} 4145 15 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4000 200 0 0 {name=RGA2 W=0.35 L=6.99 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 4000 200 0 0 {name=RGA2 W=0.35 L=30.96 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 4000 170 0 1 {name=l170 lab=GD2}
 C {lab_pin.sym} 4000 230 0 1 {name=l171 lab=GA2}
 C {lab_pin.sym} 3980 200 0 0 {name=l172 lab=VSS}
@@ -528,7 +528,7 @@ C {lab_pin.sym} 4820 -30 0 1 {name=l183 lab=NM2}
 C {lab_pin.sym} 4820 30 0 1 {name=l184 lab=NB2}
 C {lab_pin.sym} 4780 0 0 0 {name=l185 lab=GB2}
 C {lab_pin.sym} 4820 0 0 1 {name=l186 lab=PB2}
-C {sky130_fd_pr/res_high_po.sym} 4700 200 0 0 {name=RGB2 W=0.35 L=6.99 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 4700 200 0 0 {name=RGB2 W=0.35 L=30.96 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 4700 170 0 1 {name=l187 lab=GD2}
 C {lab_pin.sym} 4700 230 0 1 {name=l188 lab=GB2}
 C {lab_pin.sym} 4680 200 0 0 {name=l189 lab=VSS}
@@ -548,7 +548,7 @@ C {capa.sym} 5200 200 0 0 {name=CSB2
 value=83.1f}
 C {lab_pin.sym} 5200 230 0 1 {name=l198 lab=VSS}
 C {lab_pin.sym} 5200 170 0 1 {name=l199 lab=DB2}
-C {sky130_fd_pr/res_high_po.sym} 4200 450 0 0 {name=RS20 W=0.35 L=35.43 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 4200 450 0 0 {name=RS20 W=0.35 L=141.72 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 4200 420 0 1 {name=l200 lab=VSD}
 C {lab_pin.sym} 4200 480 0 1 {name=l201 lab=NA2}
 C {lab_pin.sym} 4180 450 0 0 {name=l202 lab=VSS}
@@ -561,7 +561,7 @@ device="ceramic capacitor"}
 C {lab_pin.sym} 4300 420 0 1 {name=l203 lab=NA2}
 C {lab_pin.sym} 4300 480 0 1 {name=l204 lab=VSS}
 T {wire estimate} 4325 465 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4600 450 0 0 {name=RS21 W=0.35 L=35.43 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 4600 450 0 0 {name=RS21 W=0.35 L=141.72 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 4600 420 0 1 {name=l205 lab=VSD}
 C {lab_pin.sym} 4600 480 0 1 {name=l206 lab=NM2}
 C {lab_pin.sym} 4580 450 0 0 {name=l207 lab=VSS}
@@ -573,7 +573,7 @@ device="ceramic capacitor"}
 C {lab_pin.sym} 4700 420 0 1 {name=l208 lab=NM2}
 C {lab_pin.sym} 4700 480 0 1 {name=l209 lab=VSS}
 T {wire estimate} 4725 465 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 5000 450 0 0 {name=RS22 W=0.35 L=35.43 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 5000 450 0 0 {name=RS22 W=0.35 L=141.72 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 5000 420 0 1 {name=l210 lab=VSD}
 C {lab_pin.sym} 5000 480 0 1 {name=l211 lab=NB2}
 C {lab_pin.sym} 4980 450 0 0 {name=l212 lab=VSS}
@@ -685,11 +685,11 @@ C {lab_pin.sym} 6120 30 0 1 {name=l236 lab=NM3}
 C {lab_pin.sym} 6080 0 0 0 {name=l237 lab=GA3}
 C {lab_pin.sym} 6120 0 0 1 {name=l238 lab=PA3}
 T {3.8 ohm on at Vgs 1.1 V} 6145 15 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 6000 200 0 0 {name=RGA3 W=0.35 L=1.69 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 6000 200 0 0 {name=RGA3 W=0.35 L=9.76 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 6000 170 0 1 {name=l239 lab=GD3}
 C {lab_pin.sym} 6000 230 0 1 {name=l240 lab=GA3}
 C {lab_pin.sym} 5980 200 0 0 {name=l241 lab=VSS}
-T {gate bootstrap} 6025 215 0 0 0.2 0.2 {}
+T {gate bootstrap, about 10 ns rise} 6025 215 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 6200 200 0 0 {name=RPA3 W=0.35 L=106.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 6200 170 0 1 {name=l242 lab=VPW}
 C {lab_pin.sym} 6200 230 0 1 {name=l243 lab=PA3}
@@ -728,7 +728,7 @@ C {lab_pin.sym} 6820 -30 0 1 {name=l252 lab=NM3}
 C {lab_pin.sym} 6820 30 0 1 {name=l253 lab=NB3}
 C {lab_pin.sym} 6780 0 0 0 {name=l254 lab=GB3}
 C {lab_pin.sym} 6820 0 0 1 {name=l255 lab=PB3}
-C {sky130_fd_pr/res_high_po.sym} 6700 200 0 0 {name=RGB3 W=0.35 L=1.69 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 6700 200 0 0 {name=RGB3 W=0.35 L=9.76 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 6700 170 0 1 {name=l256 lab=GD3}
 C {lab_pin.sym} 6700 230 0 1 {name=l257 lab=GB3}
 C {lab_pin.sym} 6680 200 0 0 {name=l258 lab=VSS}
@@ -748,11 +748,11 @@ C {capa.sym} 7200 200 0 0 {name=CSB3
 value=151.1f}
 C {lab_pin.sym} 7200 230 0 1 {name=l267 lab=VSS}
 C {lab_pin.sym} 7200 170 0 1 {name=l268 lab=DB3}
-C {sky130_fd_pr/res_high_po.sym} 6200 450 0 0 {name=RS30 W=0.35 L=15.91 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 6200 450 0 0 {name=RS30 W=0.35 L=63.64 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 6200 420 0 1 {name=l269 lab=VSD}
 C {lab_pin.sym} 6200 480 0 1 {name=l270 lab=NA3}
 C {lab_pin.sym} 6180 450 0 0 {name=l271 lab=VSS}
-T {source/drain level} 6225 465 0 0 0.2 0.2 {}
+T {source/drain level, RF loss against re-bias} 6225 465 0 0 0.2 0.2 {}
 C {capa.sym} 6300 450 0 0 {name=CW30
 m=1
 value=15f
@@ -761,7 +761,7 @@ device="ceramic capacitor"}
 C {lab_pin.sym} 6300 420 0 1 {name=l272 lab=NA3}
 C {lab_pin.sym} 6300 480 0 1 {name=l273 lab=VSS}
 T {wire estimate} 6325 465 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 6600 450 0 0 {name=RS31 W=0.35 L=15.91 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 6600 450 0 0 {name=RS31 W=0.35 L=63.64 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 6600 420 0 1 {name=l274 lab=VSD}
 C {lab_pin.sym} 6600 480 0 1 {name=l275 lab=NM3}
 C {lab_pin.sym} 6580 450 0 0 {name=l276 lab=VSS}
@@ -773,7 +773,7 @@ device="ceramic capacitor"}
 C {lab_pin.sym} 6700 420 0 1 {name=l277 lab=NM3}
 C {lab_pin.sym} 6700 480 0 1 {name=l278 lab=VSS}
 T {wire estimate} 6725 465 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 7000 450 0 0 {name=RS32 W=0.35 L=15.91 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 7000 450 0 0 {name=RS32 W=0.35 L=63.64 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 7000 420 0 1 {name=l279 lab=VSD}
 C {lab_pin.sym} 7000 480 0 1 {name=l280 lab=NB3}
 C {lab_pin.sym} 6980 450 0 0 {name=l281 lab=VSS}
@@ -923,3 +923,111 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 6600 -600 0 0 {name=CBB3 model=cap_mim_m3_1 W=
 C {lab_pin.sym} 6600 -630 0 1 {name=l430 lab=PB3}
 C {lab_pin.sym} 6600 -570 0 1 {name=l431 lab=NB3}
 T {as CBA3} 6625 -585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1100 0 0 {name=CCA0 model=cap_mim_m3_1 W=3.31 L=3.31 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 1070 0 1 {name=l500 lab=NA0}
+C {lab_pin.sym} 0 1130 0 1 {name=l501 lab=GCA0}
+C {sky130_fd_pr/res_high_po.sym} 0 1250 0 0 {name=RCA0 W=0.35 L=916.53 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 1220 0 1 {name=l502 lab=GCA0}
+C {lab_pin.sym} 0 1280 0 1 {name=l503 lab=GN0}
+C {lab_pin.sym} -20 1250 0 0 {name=l504 lab=VSS}
+T {cancels the channel charge of a step, 0.7 pF a 800 um pair, 1:2:1} 25 1115 0 0 0.2 0.2 {}
+T {20 ns with its capacitor, so little RF loss} 25 1265 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1100 0 0 {name=CCM0 model=cap_mim_m3_1 W=4.68 L=4.68 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 1070 0 1 {name=l505 lab=NM0}
+C {lab_pin.sym} 300 1130 0 1 {name=l506 lab=GCM0}
+C {sky130_fd_pr/res_high_po.sym} 300 1250 0 0 {name=RCM0 W=0.35 L=457.78 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 300 1220 0 1 {name=l507 lab=GCM0}
+C {lab_pin.sym} 300 1280 0 1 {name=l508 lab=GN0}
+C {lab_pin.sym} 280 1250 0 0 {name=l509 lab=VSS}
+T {twice CCA0, the middle node takes both devices' share} 325 1115 0 0 0.2 0.2 {}
+T {half RCA0} 325 1265 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1100 0 0 {name=CCB0 model=cap_mim_m3_1 W=3.31 L=3.31 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 1070 0 1 {name=l510 lab=NB0}
+C {lab_pin.sym} 600 1130 0 1 {name=l511 lab=GCB0}
+C {sky130_fd_pr/res_high_po.sym} 600 1250 0 0 {name=RCB0 W=0.35 L=916.53 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 1220 0 1 {name=l512 lab=GCB0}
+C {lab_pin.sym} 600 1280 0 1 {name=l513 lab=GN0}
+C {lab_pin.sym} 580 1250 0 0 {name=l514 lab=VSS}
+T {as CCA0} 625 1115 0 0 0.2 0.2 {}
+T {as RCA0} 625 1265 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1100 0 0 {name=CCA1 model=cap_mim_m3_1 W=4.68 L=4.68 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2000 1070 0 1 {name=l515 lab=NA1}
+C {lab_pin.sym} 2000 1130 0 1 {name=l516 lab=GCA1}
+C {sky130_fd_pr/res_high_po.sym} 2000 1250 0 0 {name=RCA1 W=0.35 L=457.78 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2000 1220 0 1 {name=l517 lab=GCA1}
+C {lab_pin.sym} 2000 1280 0 1 {name=l518 lab=GN1}
+C {lab_pin.sym} 1980 1250 0 0 {name=l519 lab=VSS}
+T {cancels the channel charge of a step, 0.7 pF a 800 um pair, 1:2:1} 2025 1115 0 0 0.2 0.2 {}
+T {20 ns with its capacitor, so little RF loss} 2025 1265 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 1100 0 0 {name=CCM1 model=cap_mim_m3_1 W=6.61 L=6.61 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2300 1070 0 1 {name=l520 lab=NM1}
+C {lab_pin.sym} 2300 1130 0 1 {name=l521 lab=GCM1}
+C {sky130_fd_pr/res_high_po.sym} 2300 1250 0 0 {name=RCM1 W=0.35 L=228.41 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2300 1220 0 1 {name=l522 lab=GCM1}
+C {lab_pin.sym} 2300 1280 0 1 {name=l523 lab=GN1}
+C {lab_pin.sym} 2280 1250 0 0 {name=l524 lab=VSS}
+T {twice CCA1, the middle node takes both devices' share} 2325 1115 0 0 0.2 0.2 {}
+T {half RCA1} 2325 1265 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 1100 0 0 {name=CCB1 model=cap_mim_m3_1 W=4.68 L=4.68 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2600 1070 0 1 {name=l525 lab=NB1}
+C {lab_pin.sym} 2600 1130 0 1 {name=l526 lab=GCB1}
+C {sky130_fd_pr/res_high_po.sym} 2600 1250 0 0 {name=RCB1 W=0.35 L=457.78 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2600 1220 0 1 {name=l527 lab=GCB1}
+C {lab_pin.sym} 2600 1280 0 1 {name=l528 lab=GN1}
+C {lab_pin.sym} 2580 1250 0 0 {name=l529 lab=VSS}
+T {as CCA1} 2625 1115 0 0 0.2 0.2 {}
+T {as RCA1} 2625 1265 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 1100 0 0 {name=CCA2 model=cap_mim_m3_1 W=6.61 L=6.61 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4000 1070 0 1 {name=l530 lab=NA2}
+C {lab_pin.sym} 4000 1130 0 1 {name=l531 lab=GCA2}
+C {sky130_fd_pr/res_high_po.sym} 4000 1250 0 0 {name=RCA2 W=0.35 L=228.41 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4000 1220 0 1 {name=l532 lab=GCA2}
+C {lab_pin.sym} 4000 1280 0 1 {name=l533 lab=GN2}
+C {lab_pin.sym} 3980 1250 0 0 {name=l534 lab=VSS}
+T {cancels the channel charge of a step, 0.7 pF a 800 um pair, 1:2:1} 4025 1115 0 0 0.2 0.2 {}
+T {20 ns with its capacitor, so little RF loss} 4025 1265 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4300 1100 0 0 {name=CCM2 model=cap_mim_m3_1 W=9.35 L=9.35 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4300 1070 0 1 {name=l535 lab=NM2}
+C {lab_pin.sym} 4300 1130 0 1 {name=l536 lab=GCM2}
+C {sky130_fd_pr/res_high_po.sym} 4300 1250 0 0 {name=RCM2 W=0.35 L=113.72 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4300 1220 0 1 {name=l537 lab=GCM2}
+C {lab_pin.sym} 4300 1280 0 1 {name=l538 lab=GN2}
+C {lab_pin.sym} 4280 1250 0 0 {name=l539 lab=VSS}
+T {twice CCA2, the middle node takes both devices' share} 4325 1115 0 0 0.2 0.2 {}
+T {half RCA2} 4325 1265 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4600 1100 0 0 {name=CCB2 model=cap_mim_m3_1 W=6.61 L=6.61 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4600 1070 0 1 {name=l540 lab=NB2}
+C {lab_pin.sym} 4600 1130 0 1 {name=l541 lab=GCB2}
+C {sky130_fd_pr/res_high_po.sym} 4600 1250 0 0 {name=RCB2 W=0.35 L=228.41 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4600 1220 0 1 {name=l542 lab=GCB2}
+C {lab_pin.sym} 4600 1280 0 1 {name=l543 lab=GN2}
+C {lab_pin.sym} 4580 1250 0 0 {name=l544 lab=VSS}
+T {as CCA2} 4625 1115 0 0 0.2 0.2 {}
+T {as RCA2} 4625 1265 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6000 1100 0 0 {name=CCA3 model=cap_mim_m3_1 W=9.35 L=9.35 MF=1 spiceprefix=X}
+C {lab_pin.sym} 6000 1070 0 1 {name=l545 lab=NA3}
+C {lab_pin.sym} 6000 1130 0 1 {name=l546 lab=GCA3}
+C {sky130_fd_pr/res_high_po.sym} 6000 1250 0 0 {name=RCA3 W=0.35 L=113.72 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 6000 1220 0 1 {name=l547 lab=GCA3}
+C {lab_pin.sym} 6000 1280 0 1 {name=l548 lab=GN3}
+C {lab_pin.sym} 5980 1250 0 0 {name=l549 lab=VSS}
+T {cancels the channel charge of a step, 0.7 pF a 800 um pair, 1:2:1} 6025 1115 0 0 0.2 0.2 {}
+T {20 ns with its capacitor, so little RF loss} 6025 1265 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6300 1100 0 0 {name=CCM3 model=cap_mim_m3_1 W=13.23 L=13.23 MF=1 spiceprefix=X}
+C {lab_pin.sym} 6300 1070 0 1 {name=l550 lab=NM3}
+C {lab_pin.sym} 6300 1130 0 1 {name=l551 lab=GCM3}
+C {sky130_fd_pr/res_high_po.sym} 6300 1250 0 0 {name=RCM3 W=0.35 L=56.38 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 6300 1220 0 1 {name=l552 lab=GCM3}
+C {lab_pin.sym} 6300 1280 0 1 {name=l553 lab=GN3}
+C {lab_pin.sym} 6280 1250 0 0 {name=l554 lab=VSS}
+T {twice CCA3, the middle node takes both devices' share} 6325 1115 0 0 0.2 0.2 {}
+T {half RCA3} 6325 1265 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6600 1100 0 0 {name=CCB3 model=cap_mim_m3_1 W=9.35 L=9.35 MF=1 spiceprefix=X}
+C {lab_pin.sym} 6600 1070 0 1 {name=l555 lab=NB3}
+C {lab_pin.sym} 6600 1130 0 1 {name=l556 lab=GCB3}
+C {sky130_fd_pr/res_high_po.sym} 6600 1250 0 0 {name=RCB3 W=0.35 L=113.72 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 6600 1220 0 1 {name=l557 lab=GCB3}
+C {lab_pin.sym} 6600 1280 0 1 {name=l558 lab=GN3}
+C {lab_pin.sym} 6580 1250 0 0 {name=l559 lab=VSS}
+T {as CCA3} 6625 1115 0 0 0.2 0.2 {}
+T {as RCA3} 6625 1265 0 0 0.2 0.2 {}
