@@ -85,7 +85,7 @@ C {lab_pin.sym} 120 30 0 1 {name=l29 lab=NM0}
 C {lab_pin.sym} 80 0 0 0 {name=l30 lab=GA0}
 C {lab_pin.sym} 120 0 0 1 {name=l31 lab=PA0}
 T {30 ohm on at Vgs 1.1 V} 145 15 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=RGA0 W=0.35 L=158.16 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=RGA0 W=0.35 L=78.58 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 170 0 1 {name=l32 lab=GD0}
 C {lab_pin.sym} 0 230 0 1 {name=l33 lab=GA0}
 C {lab_pin.sym} -20 200 0 0 {name=l34 lab=VSS}
@@ -128,7 +128,7 @@ C {lab_pin.sym} 820 -30 0 1 {name=l45 lab=NM0}
 C {lab_pin.sym} 820 30 0 1 {name=l46 lab=NB0}
 C {lab_pin.sym} 780 0 0 0 {name=l47 lab=GB0}
 C {lab_pin.sym} 820 0 0 1 {name=l48 lab=PB0}
-C {sky130_fd_pr/res_high_po.sym} 700 200 0 0 {name=RGB0 W=0.35 L=158.16 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 200 0 0 {name=RGB0 W=0.35 L=78.58 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 170 0 1 {name=l49 lab=GD0}
 C {lab_pin.sym} 700 230 0 1 {name=l50 lab=GB0}
 C {lab_pin.sym} 680 200 0 0 {name=l51 lab=VSS}
@@ -285,7 +285,7 @@ C {lab_pin.sym} 2120 30 0 1 {name=l98 lab=NM1}
 C {lab_pin.sym} 2080 0 0 0 {name=l99 lab=GA1}
 C {lab_pin.sym} 2120 0 0 1 {name=l100 lab=PA1}
 T {15 ohm on at Vgs 1.1 V} 2145 15 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 200 0 0 {name=RGA1 W=0.35 L=73.36 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 200 0 0 {name=RGA1 W=0.35 L=36.18 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 170 0 1 {name=l101 lab=GD1}
 C {lab_pin.sym} 2000 230 0 1 {name=l102 lab=GA1}
 C {lab_pin.sym} 1980 200 0 0 {name=l103 lab=VSS}
@@ -328,7 +328,7 @@ C {lab_pin.sym} 2820 -30 0 1 {name=l114 lab=NM1}
 C {lab_pin.sym} 2820 30 0 1 {name=l115 lab=NB1}
 C {lab_pin.sym} 2780 0 0 0 {name=l116 lab=GB1}
 C {lab_pin.sym} 2820 0 0 1 {name=l117 lab=PB1}
-C {sky130_fd_pr/res_high_po.sym} 2700 200 0 0 {name=RGB1 W=0.35 L=73.36 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2700 200 0 0 {name=RGB1 W=0.35 L=36.18 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2700 170 0 1 {name=l118 lab=GD1}
 C {lab_pin.sym} 2700 230 0 1 {name=l119 lab=GB1}
 C {lab_pin.sym} 2680 200 0 0 {name=l120 lab=VSS}
@@ -485,7 +485,7 @@ C {lab_pin.sym} 4120 30 0 1 {name=l167 lab=NM2}
 C {lab_pin.sym} 4080 0 0 0 {name=l168 lab=GA2}
 C {lab_pin.sym} 4120 0 0 1 {name=l169 lab=PA2}
 T {7.5 ohm on at Vgs 1.1 V} 4145 15 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4000 200 0 0 {name=RGA2 W=0.35 L=30.96 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 4000 200 0 0 {name=RGA2 W=0.35 L=14.98 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 4000 170 0 1 {name=l170 lab=GD2}
 C {lab_pin.sym} 4000 230 0 1 {name=l171 lab=GA2}
 C {lab_pin.sym} 3980 200 0 0 {name=l172 lab=VSS}
@@ -528,7 +528,7 @@ C {lab_pin.sym} 4820 -30 0 1 {name=l183 lab=NM2}
 C {lab_pin.sym} 4820 30 0 1 {name=l184 lab=NB2}
 C {lab_pin.sym} 4780 0 0 0 {name=l185 lab=GB2}
 C {lab_pin.sym} 4820 0 0 1 {name=l186 lab=PB2}
-C {sky130_fd_pr/res_high_po.sym} 4700 200 0 0 {name=RGB2 W=0.35 L=30.96 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 4700 200 0 0 {name=RGB2 W=0.35 L=14.98 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 4700 170 0 1 {name=l187 lab=GD2}
 C {lab_pin.sym} 4700 230 0 1 {name=l188 lab=GB2}
 C {lab_pin.sym} 4680 200 0 0 {name=l189 lab=VSS}
@@ -685,11 +685,11 @@ C {lab_pin.sym} 6120 30 0 1 {name=l236 lab=NM3}
 C {lab_pin.sym} 6080 0 0 0 {name=l237 lab=GA3}
 C {lab_pin.sym} 6120 0 0 1 {name=l238 lab=PA3}
 T {3.8 ohm on at Vgs 1.1 V} 6145 15 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 6000 200 0 0 {name=RGA3 W=0.35 L=9.76 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 6000 200 0 0 {name=RGA3 W=0.35 L=4.38 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 6000 170 0 1 {name=l239 lab=GD3}
 C {lab_pin.sym} 6000 230 0 1 {name=l240 lab=GA3}
 C {lab_pin.sym} 5980 200 0 0 {name=l241 lab=VSS}
-T {gate bootstrap, about 10 ns rise} 6025 215 0 0 0.2 0.2 {}
+T {gate bootstrap, about 7 ns rise} 6025 215 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 6200 200 0 0 {name=RPA3 W=0.35 L=106.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 6200 170 0 1 {name=l242 lab=VPW}
 C {lab_pin.sym} 6200 230 0 1 {name=l243 lab=PA3}
@@ -728,7 +728,7 @@ C {lab_pin.sym} 6820 -30 0 1 {name=l252 lab=NM3}
 C {lab_pin.sym} 6820 30 0 1 {name=l253 lab=NB3}
 C {lab_pin.sym} 6780 0 0 0 {name=l254 lab=GB3}
 C {lab_pin.sym} 6820 0 0 1 {name=l255 lab=PB3}
-C {sky130_fd_pr/res_high_po.sym} 6700 200 0 0 {name=RGB3 W=0.35 L=9.76 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 6700 200 0 0 {name=RGB3 W=0.35 L=4.38 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 6700 170 0 1 {name=l256 lab=GD3}
 C {lab_pin.sym} 6700 230 0 1 {name=l257 lab=GB3}
 C {lab_pin.sym} 6680 200 0 0 {name=l258 lab=VSS}
