@@ -12,8 +12,9 @@ by hand, the fix that the plan took, and the bench or row of
 cases R1 to R4, a review of the first whole circuit added R5 to R9, and a
 review of the tester mode, the logic's flow and the model added R10 to R12,
 a review of the specification as built added R13 to R15, and a review of
-the zero crossing at 3 sigma over the corners added R16 to R18. Rows that are not
-met yet stand in ``signoff/pending``.
+the zero crossing at 3 sigma over the corners added R16 to R18, and a review
+of the bank's losses and of its start after power-up added R19 and R20. Rows
+that are not met yet stand in ``signoff/pending``.
 
 2 Findings
 ==========
@@ -304,3 +305,14 @@ The findings are listed in the following table.
      - moderate
      - Stated in the datasheet at -2 and +2 dB, from a recorded run.
      - the datasheet's figure at -2 and +2 dB (``zc`` with ``level_db``)
+   * - R19
+     - Bank Q counted from the power at all four pins: 7.78 at ss_hot.
+     - serious
+     - Stiff VSD, charge compensation, longer bias resistors (design notes,
+       section 7).
+     - ``bank_q``
+   * - R20
+     - A carrier 50 ns after the supplies forward-biases the junctions.
+     - moderate
+     - The datasheet asks for 1 us first.
+     - a supply-ramp run, outside CI

@@ -115,12 +115,14 @@ counted 4, 6, 8 and 10 before the change and 1, 2, 3 and 4 after it.
 
 ## 7 Capacitor bank
 
-The first cut keeps one DC level on every switch terminal and moves only the
+The bank keeps one DC level on every switch terminal and moves only the
 gates. Each branch is MIM, two nfet_01v8 in series, MIM; each device sits in
 its own p-well in deep n-well, the p-well fed from VPW and the deep n-well
-from VDDD through high-value res_high_po. A string sets the source and drain
-level VSD at 0.35 of VDDD (0.63 V at 1.8 V) and VPW near 8 mV. The gates are
-driven through resistors (about 5 ns) by two inverters on VDDD.
+from VDDD through high-value res_high_po. A 35 uA string sets the source
+and drain level VSD at 0.35 of VDDD (0.63 V at 1.8 V), and VPW is tied to
+VSS through a short resistor. The gates are driven through resistors
+(about 7 ns at bit 3) by two inverters on VDDD, and capacitors driven from
+the first inverter cancel the channel charge of each step.
 
 **Junctions forward at turn-on.** When a gate rises it pulls the floating
 p-well up before the channel forms, while the source and drain sit on 2 to
@@ -150,8 +152,13 @@ branch by about the same amount. The attempts, all on the schematic:
 | 1b | ideal capacitors, 1 fF/um, CF kept | -0.159 V (ss_cold only) | 15.1 | 0.94 to 2.90 pF |
 | 1c | kit MIM, 1 fF/um, CF removed | -0.064 V (ss_cold) | 12.1 (ss_hot) | 0.55 to 2.47 pF |
 
+The q_min of this table and of the entry on the large bit below was the
+ratio of the voltage across the bank to its through current, which leaves
+out the power lost in the bias and gate networks (the entry on Q below 10
+further down).
+
 Attempt 1a proved the mechanism but raised code 0 so far that 63+j83 ohm
-fell below the bank. Attempt 1c is the design: in the `bank` bench the
+fell below the bank. Attempt 1c was kept: in the `bank` bench the
 worst junction is -0.064 V (ss_cold) to -0.120 V (ff_hot), the oxide reaches
 1.933 V at ff_hot, and in `bank_low_r` (12.5 ohm, 950 MHz) the junction is
 -0.080 V and the oxide 1.933 V at ff_hot. The worst Q rose from 11.2 to 12.1 with the change; the
@@ -194,6 +201,88 @@ that a forward-biased junction would conduct.
 **Bond-wire ringing.** The 1 nH wires rang with an undamped decoupling
 capacitor and forced 4 ps steps. A 10 pF MIM in series with an always-on
 100 um nfet damps it, and the steps are back at 25 ps.
+
+**Q below 10 once the bias networks' loss was counted.** The bank bench took
+Q as the voltage across the bank over the mean of the BANK_A and BANK_B
+currents, which nets out the current that leaves through VSS and VDDD. It
+now takes Q as reactive over real power at the fundamental, summed over
+BANK_A, BANK_B, VDDD and VSS of the bank with its four buffers, 60 to 96 ns
+after each step of the sweep, on the way up and on the way down
+(`wigmat/bank.py`). On that measurement attempt 1c gave a lowest Q of 9.90
+at tt, 7.79 at ss_cold, 7.78 at ss_hot and 10.95 at ff_hot, each at code 15
+on the way up, where the old ratio gave 12.1 at ss_hot.
+
+Three causes were found. An AC run at ss_hot with code 15 held, read element
+by element, put 37 % of the loss in the switch channels, 39 % in the gate
+resistors and their inverters, 22 % in the source and drain resistors RS and
+2 % in the well resistors (Q 9.79). Every channel node swings about 0.27 V
+against ground with the bank's common mode, so each resistor from it to an
+AC ground dissipates. In the sweep, the channel charge of the switches that
+are on (about 2 pC with every bit on) was drawn from VSD, whose 104 kohm
+divider restores it in microseconds, so VSD rose from 0.597 to 0.711 V on
+the way up and fell to 0.516 V on the way down (ss_hot). At ss_hot the
+switches' overdrive is small, and 0.11 V less of it took Q at code 15 from
+9.79 to 7.85 (AC, VSD forced). Each turn-on also lifted its channel by 0.2
+to 0.25 V (bit 3), which RS took about 40 ns to remove, so RS could not
+simply be lengthened.
+
+The attempts, each run in the bank bench's network at ss_hot on an edited
+netlist, the last one also by `signoff sim`:
+
+| Attempt | Change from 1c | Lowest Q at ss_hot |
+|---|---|---|
+| 2a | VSD divider at a tenth of its resistance | 8.66, code 15 |
+| 2b | 2a with RM to VSS, gate resistors four times longer | 11.58, code 15 |
+| 2c | 2b with RS twice as long | 9.64, code 8 on the way up |
+| 2d | 2b with charge compensation, 0.7, 1.0 and 1.4 times 0.7 pF at bit 3 | 12.06, 12.02 and 11.97, code 15 |
+| 2e | 2d at 1.0 with RS four times as long | 14.98, code 15 |
+| 2f | 2d at 1.0 with RS six times as long | 15.25, code 8 on the way up |
+| 2g | 2d at 1.0 with RS three times and gate resistors six times as long | 13.07, code 7 on the way down |
+| 2h | 2e with the gate resistors at twice the length of 1c | 13.17, code 15 |
+
+Attempt 2e passed the benches run on it at one corner each (bank,
+bank_low_r, loop, tester and loop_ramp), but in the whole sign-off run the
+loop at ff_hot and 850 MHz dithered over codes 3, 4 and 5 and missed
+`loop_band_settle` with 25 periods. In that run's bank bench at ff_hot its
+gates took about 30 ns to bring bit 2 to its capacitance, against 20 ns in
+1c, and at code 4, where |G| is 0.1, the decision 50 ns after the step still
+followed the code before it. With the gates of 2h the capacitance settles
+within about 20 ns again, and the same loop settled in 8 periods with |G|
+0.250 at its dither codes (`signoff sim`).
+
+Attempt 2h is the design. The divider draws 35 uA and VPW hangs on RB
+alone. The gates rise in about 7 ns at bit 3, against 5 ns in 1c. Each bit
+has three MIM capacitors in the ratio 1:2:1 on NA, NM and NB (0.7 pF in all
+for the 800 um pair, scaled by width), each driven from GN through a
+res_high_po of 20 ns with it. When a gate rises GN falls and takes back
+about the charge that the channel draws from its nodes, and the reverse when
+it falls, so VSD no longer integrates the channel charge and RS has less to
+restore. Its figures in the whole sign-off run are those of the datasheet.
+Attempt 2f met the stretch row at ss_hot with the slow gates of 2e, and was
+set by the re-bias after a bit-3 turn-on; a longer RS also lengthens the
+settling after power-up, so it was not carried on.
+
+**Junctions forward when the carrier starts soon after the supplies.** The
+supply-ramp loop bench runs the carrier from t = 0 and judges the loop
+alone, so nothing showed what a transmitter started just after power-up
+does to the bank. The bank's bias takes time to settle after VDDD is up,
+through RS and the well resistors. The supply-ramp bench was run on a copy
+of the project with the carrier's start moved (both supplies ramped over
+1 us from 0 V, the run lengthened to 6 us, extracted core, schematic bank
+of attempt 2h). The edit of the copy is not committed. The largest switch
+junction voltage once the carrier was on:
+
+| Carrier starts after the supplies are up | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| 50 ns | +0.097 V | +0.155 V | +0.169 V | +0.019 V |
+| 1 us | -0.124 V | -0.056 V | -0.084 V | -0.203 V |
+
+With the 50 ns start the junctions last forward-biased 0.51, 0.71, 0.61
+and 0.09 us after the supplies were up, each just after a code step. The
+datasheet's application circuit therefore asks for 1 us from both
+supplies to the carrier. During the ramp itself, with no carrier, the
+largest junction voltage was +0.015 to +0.030 V in the same runs, far below
+conduction; its cause was not isolated.
 
 ## 8 Limiter on its bias and its real input range
 
@@ -448,7 +537,9 @@ cap, 1.71 and 1.89 V). The limiter bench drives the extracted core; the
 Gilbert, latch, bank and start-up benches hold their schematic blocks. The
 table is `build/crossings.md` of the run of 2026-12-23 on the limiter with
 output followers of section 17 (F3, RR 23.0 um), with the kit buffers'
-layout capacitance, as written by `wigmat/crossings.py`:
+layout capacitance, as written by `wigmat/crossings.py`. Its bank rows come
+from `signoff sim` of the bank bench alone at each crossing, run again on
+the bank of section 7's attempt 2h with Q from the power at all four pins:
 
 | Row | Limit | ss_cold_high | ff_hot_low | ff_cold_low | ss_rclow_low | ss_rclow_high | ff_rchigh_low | ff_rchigh_high | Status |
 |---|---|---|---|---|---|---|---|---|---|
@@ -460,9 +551,9 @@ layout capacitance, as written by `wigmat/crossings.py`:
 | filter_settle | at most 40 ns | 21.7 | 13.9 | 13.3 | 13.3 | 13.3 | 22.3 | 22.3 | met |
 | filter_ripple | at most 0.2 deg | 0.0593 | 0.14 | 0.158 | 0.152 | 0.152 | 0.0557 | 0.0554 | met |
 | latch_offset | -8 to 8 mV | 0.209 | 0.21 | 0.21 | 0.21 | 0.21 | 0.21 | 0.209 | met |
-| bank_q | at least 10 | 20.6 | 17.9 | 26.2 | 15.3 | 24 | 18.7 | 27.3 | met |
-| bank_junction | at most 0 V | -0.111 | -0.0708 | -0.0586 | -0.0823 | -0.116 | -0.0733 | -0.125 | met |
-| bank_oxide | at most 1.95 V | 1.93 | 1.75 | 1.74 | 1.74 | 1.93 | 1.75 | 1.93 | met |
+| bank_q | at least 10 | 15.4 | 15.5 | 18.3 | 14.9 | 16.8 | 15.7 | 17 | met |
+| bank_junction | at most 0 V | -0.143 | -0.113 | -0.0967 | -0.109 | -0.157 | -0.0934 | -0.143 | met |
+| bank_oxide | at most 1.95 V | 1.9 | 1.73 | 1.73 | 1.72 | 1.9 | 1.72 | 1.9 | met |
 | bias_startup | at most 2 us | 0.851 | 0.853 | 0.891 | 0.885 | 0.849 | 0.85 | 0.845 | met |
 
 Every block but the limiter holds its rows at every crossing. The limiter
@@ -586,7 +677,7 @@ copy of the project:
 | Fault | Slip | Caught by |
 |---|---|---|
 | counter_wraps | the counter's upper bound is left out, so code 15 wraps to 0 | `logic_bench` |
-| bank_small_bootstrap | bit 3's p-well bootstrap capacitors are copied from bit 0 without rescaling | `bank_junction` (+0.012 V at ss_cold in a run of the faulted bank outside CI) |
+| bank_small_bootstrap | bit 3's p-well bootstrap capacitors are copied from bit 0 without rescaling | `bank_junction` (+0.027 V at ss_cold in a run of the faulted bank of attempt 2h outside CI) |
 | split_short_shunt | RR entered as 12.0 um in place of 22.0 um in the schematic and the layout | `model_error`: the split leaves quadrature by 12.4 deg at 850 MHz, tt, and the model predicts 14.5 deg (outside CI) |
 | split_missing_via | one via of RR's return is missing in the split's layout | the sign-off's extraction, which stops on the mismatch |
 
