@@ -72,7 +72,7 @@ below counts falling edges of EN and is checked by the logic bench.
 | TEST falls | the last load is at the 2nd falling edge; counting resumes at the 3rd |
 | CODE_IN | must be stable from 10 ns before to 10 ns after each falling edge |
 | EN rising edge | the latch decides; near the crossing the drawn latch took 1.9 ns to resolve in a tt run outside CI (design notes, section 9) |
-| EN falling edge | CODE steps and the bank switches; the next decision is 50 ns later, and the filter settles to 1 deg within 22.8 ns at every corner (schematic Gilbert bench, CI run on 61266c1) |
+| EN falling edge | CODE steps and the bank switches; the next decision is 50 ns later, and the filter settles to 1 deg within 22.8 ns at every corner (schematic Gilbert bench, CI run on bcc7172) |
 
 A release of RST_N within 1 ns of a falling edge counts from that edge or
 the next. The counter's timing after the stock OpenROAD flow is in the
@@ -81,7 +81,7 @@ results below.
 ## 3 Results
 
 The figures below come from the whole `signoff run signoff/wigmat.toml` in
-the CI run of 2026-12-23 on commit 61266c1 (`.ci/run` on a clean clone with
+the CI run of 2026-12-23 on commit bcc7172 (`.ci/run` on a clean clone with
 an empty HOME and the shared documents beside it, section 4), which ended
 SIGNOFF OPEN with every failed row in `signoff/pending`. The detector core is drawn (design notes, section 9), and
 every bench that instantiates `wigmat_core` simulates its extraction. The
@@ -109,12 +109,12 @@ The locked rows of the specification:
 | Shift under 100 mV, 10 MHz supply ripple | 2 deg | 0.25 deg | every corner | extracted | met |
 | Loop settling from code 0, 63+j83 ohm, typical | 16 periods | 7 | tt | schematic bank | met |
 | Loop settling from code 0, every corner | 16 periods | 8 | ff_hot | schematic bank | met |
-| \|G\| at both dither codes | 0.35 | 0.237 | ss_cold | schematic bank | met |
-| Active current, VDDA plus VDDD | 4.6 mA | 4.18 mA | tt | schematic bank, counter from the flow | met |
+| \|G\| at both dither codes | 0.35 | 0.235 | ss_cold | schematic bank | met |
+| Active current, VDDA plus VDDD | 4.6 mA | 4.20 mA | tt | schematic bank, counter from the flow | met |
 | Decision flips in one tester-mode sweep | exactly 1 | 1 | every corner | schematic bank | met |
-| Lowest bank Q over 16 codes | 10 | 12.1 | ss_hot | schematic | met |
-| Lowest bank Q (stretch) | 15 | 12.1 | ss_hot | schematic | missed, in pending |
-| Largest switch junction forward voltage | 0 V | -0.065 V | ss_cold | schematic | met |
+| Lowest bank Q over 16 codes | 10 | 13.2 | ss_hot | schematic | met |
+| Lowest bank Q (stretch) | 15 | 13.2 | ss_hot | schematic | missed, in pending |
+| Largest switch junction forward voltage | 0 V | -0.091 V | ss_cold | schematic | met |
 | Reference within 5 % after the supply ramp | 2 us | 0.85 us | tt | schematic | met |
 | Model against transistors | 2 deg | 0.74 deg | tt | model, schematic latch | met |
 | Logic bench failures | 0 | 0 of 5510 checks | Icarus | RTL | met |
@@ -123,21 +123,25 @@ The locked rows of the specification:
 | Routing and antenna violations | 0 | 0 | | stock flow | met |
 
 In the loop and tester rows the core is its extraction and the bank its
-schematic. The project's own rows in the same run:
+schematic. The bank's Q is reactive over real power at 900 MHz, summed over
+BANK_A, BANK_B, VDDD and VSS of the bank with its buffers, at each code of
+a sweep from 0 to 15 and back, 60 to 96 ns after each step, so the power
+lost in the bias and gate networks counts. The project's own rows in the
+same run:
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | Model's predicted zero-crossing error | within 8 deg | -2.30 deg | ss_hot | model, schematic latch | met |
-| Loop at 850 and 950 MHz, settling | 16 periods | 8 | tt, 850 MHz | schematic bank | met |
-| Loop at 850 and 950 MHz, dither \|G\| | 0.35 | 0.260 | ss_hot, 950 MHz | schematic bank | met |
-| Loop on 63-j83 ohm, dither \|G\| | 0.35 | 0.053 | tt | schematic bank | met |
-| Loop after a 1 us supply ramp | 16 periods | 10 | ff_hot | schematic bank | met |
+| Loop at 850 and 950 MHz, settling | 16 periods | 8 | tt and ff_hot, 850 MHz | schematic bank | met |
+| Loop at 850 and 950 MHz, dither \|G\| | 0.35 | 0.251 | tt, 950 MHz | schematic bank | met |
+| Loop on 63-j83 ohm, dither \|G\| | 0.35 | 0.101 | tt | schematic bank | met |
+| Loop after a 1 us supply ramp | 16 periods | 8 | ff_hot | schematic bank | met |
 | Limiter gain at 950 MHz | 28 dB | 29.03 dB | ss_hot | extracted | met |
 | Limiter swing at the smallest sample | 0.6 V | 0.315 V | ss_hot | extracted | missed, out of reach, in pending |
 | Limiter delay spread over the samples | 1.5 deg | 3.02 deg | ss_cold | extracted | missed, out of reach, in pending |
 | Latch offset, 3 sigma of 20 samples | 8 mV | -7.14 mV | tt | schematic | met |
-| Bank oxide voltage | 1.95 V | 1.933 V | ff_hot | schematic | met |
-| Bank junction and oxide, 12.5 ohm antenna, 950 MHz | 0 V, 1.95 V | -0.033 V, 1.933 V | ss_cold, ff_hot | schematic | met |
+| Bank oxide voltage | 1.95 V | 1.908 V | ff_hot | schematic | met |
+| Bank junction and oxide, 12.5 ohm antenna, 950 MHz | 0 V, 1.95 V | -0.054 V, 1.920 V | ss_cold, ff_hot | schematic | met |
 | Detector slope, headroom, filter settling and residue | | all met | | schematic | met |
 
 Source followers on the limiters' outputs drive the Gilbert cell (design
@@ -162,62 +166,59 @@ lvs.
 
 The loop bench printed the active current at every corner (extracted core,
 schematic bank, with the counter's 7.8 uA from the flow's power report at
-10 MHz): 4.18 mA at tt, 3.22 mA at ss_cold, 3.83 mA at ss_hot and 5.66 mA at
-ff_hot. The specification sets the current at tt only. The bias cell scales
-the limiter tails with the resistors, which makes ff_hot the highest.
+10 MHz): 4.20 mA at tt, 3.25 mA at ss_cold, 3.86 mA at ss_hot and 5.70 mA at
+ff_hot, about 35 uA of it in the bank's source and drain divider. The
+specification sets the current at tt only. The bias cell scales the limiter
+tails with the resistors, which makes ff_hot the highest.
 
 Notes on the runs:
 
 - The bank, latch, Gilbert and bias benches hold their blocks alone and
   stay on the schematic; the bank is not drawn.
-- The supply-ramp loop bench printed a junction figure of +0.355 to
-  +0.372 V over the corners, against -0.056 to -0.190 V in every loop,
+- The supply-ramp loop bench printed a junction figure of +0.372 to
+  +0.389 V over the corners, against -0.084 to -0.212 V in every loop,
   band, capacitive-load and tester run with the supplies up. The carrier
-  runs from t = 0 in that bench while VDDD ramps from 0 V, so the figure
-  comes from the unpowered part of the ramp, where the bank is not biased.
-  No row judges it, and the datasheet's application circuit asks for the
-  supplies before the carrier.
+  runs from t = 0 in that bench while both supplies ramp from 0 V, and the
+  bank's bias settles only after VDDD is up. No row judges it. The
+  datasheet's application circuit asks for 1 us from both supplies to the
+  carrier (design notes, section 7).
 - The zc, ripple and core benches read DEC 3.9 ns after EN, because in a
   tt run near the crossing, outside CI, the drawn latch took 1.9 ns to
   reach the rail (design notes, section 9).
 
 Each bench's CPU time at tt is given below, from one `signoff sim` of each
-bench on commit 61266c1's netlists on 2026-12-23, five at a time on eight
-cores (`/usr/bin/time` around the command, user plus system, one ngspice
-thread a run).
+bench on 2026-12-23 (`/usr/bin/time` around the command, user plus system,
+one ngspice thread a run): the bank, loop and tester benches on commit
+bcc7172's netlists, three at a time on eight cores, and the others on
+commit 61266c1's, whose detector core is the same, five at a time.
 
 | Bench | CPU | Budget |
 |---|---|---|
 | zc on the extracted core (one search, 7 decisions) | 24 s | 60 s |
+| bank (schematic, 31 code readings) | 47 s | 1 min |
 | ripple on the extracted core (9 searches) | 2.8 min | 5 min |
-| loop on the extracted core | 3.0 min | 3 min |
-| tester on the extracted core, through tester mode | 3.1 min | 3 min |
+| loop on the extracted core | 3.5 min | 3 min |
+| tester on the extracted core, through tester mode | 3.4 min | 3 min |
 | model (block runs and eight searches, four at a time) | 3.7 min (65 s wall) | 5 min a corner |
 | logic (Icarus) | 1.5 s | 1 min |
 | flow (stock OpenROAD flow, two cores, and timing at three corners) | 66 s (54 s wall) | 10 min |
 
 The logic and flow figures are from single runs on commit 4cc82f1, whose
-logic is unchanged. The tester bench is over its budget by 0.1 min: it
-runs 2.28 us of the extracted core and the bank at steps of at most 20 ps.
-The ripple search's cap of 50 ps was tried on the loop and tester benches
-and moved their printed figures (design notes, section 17), so they keep
-their 20 ps step.
+logic is unchanged. The loop and tester benches are over their budget by
+0.5 and 0.4 min: they run 2.45 and 2.28 us of the extracted core and the
+bank at steps of at most 20 ps. With the bank before its repair (design
+notes, section 7) they took 3.0 and 3.1 min on commit 61266c1. The ripple
+search's cap of 50 ps was tried on the loop and tester benches and moved
+their printed figures (design notes, section 17), so they keep their 20 ps
+step.
 
-The CI run (`.ci/run` on a clean clone of commit 61266c1 with an empty
-HOME, eight cores, 2026-12-23) took 1599 s of wall time, within the 30
+The CI run (`.ci/run` on a clean clone of commit bcc7172 with an empty
+HOME, eight cores, 2026-12-23) took 1778 s of wall time, within the 30
 minutes that CI aims at. The specification check of `signoff/wigmat.toml`
-took 1366 s and its four planted faults 150 s, the specification check of
-`signoff/wigmat_core.toml` 53 s and its fault 10 s, and 249 Python tests
-passed. The run before it, on commit e947e84, had the same figures and took
-2081 s, 557 s of it in the faults, because each fault gets two of the eight
-cores and the model bench then ran its four corners two at a time; the
-model bench now runs its block runs and searches four at a time (design
-notes, section 17). A later run in the same way on commit 80a1ae6, whose
-commits after 61266c1 change documents only, gave the same figures in
-1446 s (specification check 1209 s, faults 152 s, 249 tests). The commit
-after 80a1ae6 changes only the message that names a failed model run's log,
-and was checked by the model's tests and one failing run by hand, not by a
-whole CI run.
+took 1477 s and its four planted faults 191 s, the specification check of
+`signoff/wigmat_core.toml` 63 s and its fault 12 s, and 265 Python tests
+passed. The commits after bcc7172 change documents and the bank's curve
+only, and were checked by the Python tests, not by a whole CI run.
 
 ## 4 Commands
 

@@ -65,14 +65,19 @@ from.
 | Reference load | 63+j83 ohm (\|G\| 0.6 at 45 deg), 63 ohm in series with 14.68 nH |
 | EN, RST_N, TEST, CODE_IN | through 50 ohm with 200 ps edges |
 
-VDDA and VDDD must be up before the transmitter drives the coupler. The
-bank's switch wells are biased from VDDD, so with the carrier on and VDDD
-still ramping the switch junctions forward-bias: in the supply-ramp loop
-run, whose carrier runs from t = 0 while both supplies ramp from 0 V over
-1 us, the largest junction voltage was +0.355 to +0.372 V over the corners
-(extracted core, schematic bank). With the supplies up, the loop, band,
-capacitive-load and tester runs stay at -0.056 V or below. RST_N is held
-low until both supplies are up.
+The transmitter must wait at least 1 us after both VDDA and VDDD are up
+before it drives the coupler, because the bank's switch wells and source
+and drain levels are biased from VDDD and take up to about 0.7 us to
+settle. A
+carrier started sooner forward-biases the switch junctions: started 50 ns
+after the supplies, it took them to +0.169 V (ss_hot), and they stayed
+forward for up to 0.71 us (ss_cold). Started 1 us after the supplies, it
+left every junction at -0.056 V or below. Both figures come from the
+supply-ramp loop bench with its carrier delayed, at the four corners
+(extracted core, schematic bank, outside CI, design notes section 7). With
+the supplies up and settled, the loop, band, capacitive-load and tester
+runs stay at -0.084 V or below. RST_N is held low until both supplies are
+up.
 
 ## 4 Operation
 
@@ -119,7 +124,7 @@ once (section 5.2).
 
 ## 5 Electrical characteristics
 
-Every figure below comes from the CI run of 2026-12-23 on commit 61266c1
+Every figure below comes from the CI run of 2026-12-23 on commit bcc7172
 (`signoff run signoff/wigmat.toml`, section 8), unless another run is
 named. The locked corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -20 C),
 ss_hot (1.71 V, 85 C) and ff_hot (1.89 V, 85 C), with slow passives at the
@@ -164,14 +169,14 @@ figures are given in the following table.
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | Settling to within one code | 900 MHz | 6 | 7 | 8 | EN periods | extracted |
-| \|G\| at the two dither codes | 900 MHz | 0.191 | 0.191 | 0.237 | | extracted |
+| \|G\| at the two dither codes | 900 MHz | 0.167 | 0.167 | 0.235 | | extracted |
 | Settling at the band edges | 850 and 950 MHz | 6 | 6 to 8 | 8 | EN periods | extracted |
-| \|G\| at the dither codes, band edges | 850 and 950 MHz | 0.163 | 0.224 to 0.247 | 0.260 | | extracted |
-| \|G\| at the dither codes, 63-j83 ohm antenna | 900 MHz | 0.035 | 0.053 | 0.053 | | extracted |
-| Settling after a 1 us supply ramp, from reset | 900 MHz | 6 | 7 | 10 | EN periods | extracted |
+| \|G\| at the dither codes, band edges | 850 and 950 MHz | 0.154 | 0.212 to 0.251 | 0.251 | | extracted |
+| \|G\| at the dither codes, 63-j83 ohm antenna | 900 MHz | 0.082 | 0.101 | 0.101 | | extracted |
+| Settling after a 1 us supply ramp, from reset | 900 MHz | 6 | 7 | 8 | EN periods | extracted |
 | Decision flips in a tester sweep of codes 0 to 15 | 900 MHz | 1 | 1 | 1 | | extracted |
-| Largest bank junction forward voltage over the tester run | sweep, then jumps 15 to 0 to 15 | -0.136 | -0.103 | -0.068 | V | extracted core, schematic bank |
-| Largest bank gate-oxide voltage over the tester run | sweep, then jumps 15 to 0 to 15 | 1.68 | 1.78 | 1.87 | V | extracted core, schematic bank |
+| Largest bank junction forward voltage over the tester run | sweep, then jumps 15 to 0 to 15 | -0.152 | -0.129 | -0.098 | V | extracted core, schematic bank |
+| Largest bank gate-oxide voltage over the tester run | sweep, then jumps 15 to 0 to 15 | 1.71 | 1.80 | 1.90 | V | extracted core, schematic bank |
 
 Settling counts every period from the first decision, the periods in which
 the counter holds code 0 after reset included.
@@ -185,25 +190,32 @@ no current in the simulation.
 
 | Corner | tt | ss_cold | ss_hot | ff_hot | Unit | Source |
 |---|---|---|---|---|---|---|
-| Active current | 4.18 | 3.22 | 3.83 | 5.66 | mA | extracted core, schematic bank |
+| Active current | 4.20 | 3.25 | 3.86 | 5.70 | mA | extracted core, schematic bank |
 
-The specification sets the active current at tt (4.6 mA or less). The
-bias cell scales the limiter tails with the resistors, which makes ff_hot
-the highest.
+The specification sets the active current at tt (4.6 mA or less). About
+35 uA of it is the bank's source and drain divider on VDDD. The bias cell
+scales the limiter tails with the resistors, which makes ff_hot the
+highest.
 
 ### 5.4 Capacitor bank
 
 The bank's figures at 900 MHz and 0 dBm are given in the following table.
-The bank is not drawn, so every figure is from its schematic.
+The bank is not drawn, so every figure is from its schematic. Q is reactive
+over real power at the fundamental, summed over BANK_A, BANK_B, VDDD and VSS
+of the bank with its buffers, so the power lost in its bias and gate
+networks counts. It is read at every code of one transient that steps the
+code from 0 to 15 and back every 100 ns, 60 to 96 ns after each step, and
+the lower of a code's two readings is given. The capacitance is that of the
+voltage across the bank over its through current.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Lowest Q over the 16 codes | | 12.1 | 20.9 | 24.9 | | schematic |
-| Capacitance at code 0 | | 0.444 | 0.495 | 0.550 | pF | schematic |
-| Capacitance at code 15 | | 1.95 | 2.21 | 2.47 | pF | schematic |
-| Largest junction forward voltage | stepping 0 to 15 and back | -0.115 | -0.100 | -0.065 | V | schematic |
-| Largest gate-oxide voltage | | 1.74 | 1.84 | 1.93 | V | schematic |
-| Largest junction forward voltage, 12.5 ohm antenna | 950 MHz | -0.079 | -0.061 | -0.033 | V | schematic |
+| Lowest Q over the 16 codes | | 13.2 | 16.0 | 17.1 | | schematic |
+| Capacitance at code 0 | | 0.451 | 0.505 | 0.562 | pF | schematic |
+| Capacitance at code 15 | | 1.95 | 2.21 | 2.48 | pF | schematic |
+| Largest junction forward voltage | stepping 0 to 15 and back | -0.161 | -0.124 | -0.091 | V | schematic |
+| Largest gate-oxide voltage | | 1.72 | 1.81 | 1.91 | V | schematic |
+| Largest junction forward voltage, 12.5 ohm antenna | 950 MHz | -0.114 | -0.075 | -0.054 | V | schematic |
 
 ### 5.5 Counter
 
@@ -261,8 +273,8 @@ The bank code at each EN period on the reference load at tt is plotted at
 
 ### 6.3 Bank Q and capacitance against code
 
-The bank's Q and capacitance at 900 MHz and 0 dBm are plotted against code
-(schematic bank).
+The bank's Q and capacitance at 900 MHz and 0 dBm, taken as in section 5.4,
+are plotted against code (schematic bank).
 
 ![Bank](bank.png)
 
@@ -298,7 +310,7 @@ following table.
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
 | Zero-crossing error, 3 sigma | within 4 deg | 4.16 deg | tt, 950 MHz, gamma 0.2 | extracted |
-| Bank Q | at least 15 | 12.1 | ss_hot | schematic |
+| Bank Q | at least 15 | 13.2 | ss_hot | schematic |
 
 ## 8 Verification
 
