@@ -218,16 +218,17 @@ resistors and their inverters, 22 % in the source and drain resistors RS and
 2 % in the well resistors (Q 9.79). Every channel node swings about 0.27 V
 against ground with the bank's common mode, so each resistor from it to an
 AC ground dissipates. In the sweep, the channel charge of the switches that
-are on (about 2 pC with every bit on) was drawn from VSD, whose 104 kohm
-divider restores it in microseconds, so VSD rose from 0.597 to 0.711 V on
-the way up and fell to 0.516 V on the way down (ss_hot). At ss_hot the
+are on (about 2 pC with every bit on, estimated from their gate area) was
+drawn from VSD, whose 104 kohm divider restores it in microseconds, so VSD
+rose from 0.597 to 0.711 V on the way up and fell to 0.516 V on the way
+down (ss_hot). At ss_hot the
 switches' overdrive is small, and 0.11 V less of it took Q at code 15 from
 9.79 to 7.85 (AC, VSD forced). Each turn-on also lifted its channel by 0.2
 to 0.25 V (bit 3), which RS took about 40 ns to remove, so RS could not
 simply be lengthened.
 
 The attempts, each run in the bank bench's network at ss_hot on an edited
-netlist, the last one also by `signoff sim`:
+netlist, 2e and 2h also by `signoff sim` from the schematic:
 
 | Attempt | Change from 1c | Lowest Q at ss_hot |
 |---|---|---|
