@@ -42,15 +42,20 @@ def wave(time, phasors):
     return np.real(np.asarray(phasors)[index] * np.exp(1j * OMEGA * time))
 
 
-def series_table(cap_pf, resistance, shunt=None, to="bank_b"):
+def series_table(cap_pf, resistance, shunt=None, to="bank_b", held=None):
     """Pin waves of a series R and C from BANK_A, one pair of values per held code.
+
+    held, where given, sets the resistance of each held period in place of
+    its code's.
 
     The part returns through BANK_B into a 50 ohm antenna, or through the
     VSS or VDDD pin and its bond wire. shunt adds a resistor from BANK_A
     to VSS beside a part that returns through BANK_B.
     """
     time = uneven_time(len(SWEEP) * STEP)
-    impedance = np.array([resistance[code] + 1 / (1j * OMEGA * cap_pf[code] * 1e-12) for code in SWEEP])
+    held = held or [resistance[code] for code in SWEEP]
+    impedance = np.array([held[period] + 1 / (1j * OMEGA * cap_pf[code] * 1e-12)
+                          for period, code in enumerate(SWEEP)])
     through = np.full(len(SWEEP), AMPS, dtype=complex)
     zero = np.zeros(len(SWEEP), dtype=complex)
     bank_b, vddd, vss, shunt_current = zero, zero, zero, zero
@@ -134,20 +139,13 @@ def test_lowest_code_and_value():
 
 @pytest.mark.parametrize("low_pass", ["up", "down"])
 def test_code_keeps_lower_of_its_two_readings(low_pass):
-    cap = [1.0] * 16
-    time = uneven_time(len(SWEEP) * STEP)
     high_r, low_r = q_for(1.0, 20.0), q_for(1.0, 11.0)
-    resistance = [high_r] * len(SWEEP)
-    resistance[7 if low_pass == "up" else SWEEP.index(7, 8)] = low_r
-    table = series_table(cap, [high_r] * 16)
-
-    # rebuild BANK_A with a per-period resistance
-    impedance = np.array([r + 1 / (1j * OMEGA * 1e-12) for r in resistance])
-    through = np.full(len(SWEEP), AMPS, dtype=complex)
-    table["time"] = time
-    table["v(bank_a)"] = wave(time, 50 * through + through * impedance)
+    held = [high_r] * len(SWEEP)
+    held[SWEEP.index(7) if low_pass == "up" else SWEEP.index(7, 8)] = low_r
+    table = series_table([1.0] * 16, [high_r] * 16, held=held)
     result = figures(bank_figures(table, FREQ, HIGH, STEP, 96e-9))
     assert result["q7"] == pytest.approx(11.0, rel=2e-3)
+    assert result["q8"] == pytest.approx(20.0, rel=2e-3)
     assert result["q_min"] == pytest.approx(11.0, rel=2e-3)
     assert result["q_min_code"] == 7
 
@@ -169,7 +167,7 @@ def test_missing_pin_fails():
 def test_bit_between_levels_fails():
     table = series_table([1.0] * 16, [10.0] * 16)
     table["v(b1)"] = np.full_like(table["time"], 0.5 * HIGH)
-    with pytest.raises(WaveError, match="of the supply"):
+    with pytest.raises(WaveError, match="between the rails"):
         bank_figures(table, FREQ, HIGH, STEP, 96e-9)
 
 

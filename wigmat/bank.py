@@ -6,7 +6,8 @@ import math
 
 import numpy as np
 
-from wigmat.waves import WaveError, column, phasor, sample
+from wigmat.loopfig import codes_at
+from wigmat.waves import WaveError, column, phasor
 
 CODES = 16
 
@@ -17,18 +18,23 @@ PINS = (
     ("v(vddd)", "vsense_vddd#branch", 1),
     ("v(vss)", "vsense_vss#branch", -1),
 )
-BITS = ("v(b0)", "v(b1)", "v(b2)", "v(b3)")
+
+
+def pin_phasors(table, freq, start, stop):
+    """Voltage and current into the bank at freq, pin by pin in PINS order."""
+    time = column(table, "time")
+    return [(phasor(time, column(table, voltage), freq, start, stop),
+             sign * phasor(time, column(table, current), freq, start, stop))
+            for voltage, current, sign in PINS]
+
+
+def power_of(pins):
+    """Complex power into the bank, summed over its pins."""
+    return sum(0.5 * volts * np.conj(amps) for volts, amps in pins)
 
 
 def pin_power(table, freq, start, stop):
-    """Complex power into the bank at freq, summed over its pins."""
-    time = column(table, "time")
-    power = 0
-    for voltage, current, sign in PINS:
-        volts = phasor(time, column(table, voltage), freq, start, stop)
-        amps = sign * phasor(time, column(table, current), freq, start, stop)
-        power += 0.5 * volts * np.conj(amps)
-    return power
+    return power_of(pin_phasors(table, freq, start, stop))
 
 
 def q_of(power):
@@ -38,27 +44,13 @@ def q_of(power):
     return abs(power.imag) / power.real
 
 
-def series_cap_pf(table, freq, start, stop):
+def series_cap_pf(pins, freq):
     """Capacitance of the voltage across the bank over its through current."""
-    time = column(table, "time")
-    across = phasor(time, column(table, "v(bank_a)") - column(table, "v(bank_b)"), freq, start, stop)
-    through = (phasor(time, column(table, "vsense_a#branch"), freq, start, stop)
-               + phasor(time, column(table, "vsense_b#branch"), freq, start, stop)) / 2
-    reactance = (across / through).imag
+    (bank_a, into_a), (bank_b, into_b) = pins[0], pins[1]
+    reactance = ((bank_a - bank_b) / ((into_a - into_b) / 2)).imag
     if reactance >= 0:
         raise WaveError(f"the bank reads {reactance:.3g} ohm, not capacitive")
     return 1e12 / (2 * math.pi * freq * -reactance)
-
-
-def code_at(table, at, high):
-    time = column(table, "time")
-    code = 0
-    for bit, name in enumerate(BITS):
-        level = sample(time, column(table, name), at) / high
-        if 0.2 < level < 0.8:
-            raise WaveError(f"{name} is at {level:.2f} of the supply at {at:.4g} s")
-        code |= int(level >= 0.8) << bit
-    return code
 
 
 def bank_figures(table, freq, high, step, read_end, cycles=32):
@@ -69,14 +61,12 @@ def bank_figures(table, freq, high, step, read_end, cycles=32):
     and the mean of its capacitances.
     """
     time = column(table, "time")
+    stops = np.arange(read_end, time[-1] + 1e-15, step)
+    starts = stops - cycles / freq
     readings = {}
-    stop = read_end
-    while stop <= time[-1]:
-        start = stop - cycles / freq
-        code = code_at(table, (start + stop) / 2, high)
-        power = pin_power(table, freq, start, stop)
-        readings.setdefault(code, []).append((q_of(power), series_cap_pf(table, freq, start, stop)))
-        stop += step
+    for code, start, stop in zip(codes_at(table, (starts + stops) / 2, high, net="b"), starts, stops):
+        pins = pin_phasors(table, freq, start, stop)
+        readings.setdefault(int(code), []).append((q_of(power_of(pins)), series_cap_pf(pins, freq)))
     missing = sorted(set(range(CODES)) - set(readings))
     if missing:
         raise WaveError(f"codes {missing} are never held in the run")

@@ -10,14 +10,14 @@ GAMMA_CYCLES = 20
 TAIL_PERIODS = 8
 
 
-def codes_at(table, times, high):
-    """Bank code held at each time, from the four CODE outputs."""
+def codes_at(table, times, high, net="code"):
+    """Bank code held at each time, from four bit nets (CODE0 to CODE3 by default)."""
     time = column(table, "time")
     code = np.zeros(len(times), dtype=int)
     for bit in range(4):
-        level = sample(time, column(table, f"v(code{bit})"), times)
+        level = sample(time, column(table, f"v({net}{bit})"), times)
         if np.any((level > 0.2 * high) & (level < 0.8 * high)):
-            raise WaveError(f"CODE{bit} sits between the rails at a decision")
+            raise WaveError(f"{net.upper()}{bit} sits between the rails at a reading")
         code += (level > 0.5 * high).astype(int) << bit
     return code
 
