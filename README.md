@@ -72,7 +72,7 @@ below counts falling edges of EN and is checked by the logic bench.
 | TEST falls | the last load is at the 2nd falling edge; counting resumes at the 3rd |
 | CODE_IN | must be stable from 10 ns before to 10 ns after each falling edge |
 | EN rising edge | the latch decides; near the crossing the drawn latch took 1.9 ns to resolve in a tt run outside CI (design notes, section 9) |
-| EN falling edge | CODE steps and the bank switches; the next decision is 50 ns later, and the filter settles to 1 deg within 22.8 ns at every corner (schematic Gilbert bench, CI run on bcc7172) |
+| EN falling edge | CODE steps and the bank switches; the next decision is 50 ns later, and the filter settles to 1 deg within 22.8 ns at every corner (schematic Gilbert bench, CI run on 1f55722) |
 
 A release of RST_N within 1 ns of a falling edge counts from that edge or
 the next. The counter's timing after the stock OpenROAD flow is in the
@@ -81,7 +81,7 @@ results below.
 ## 3 Results
 
 The figures below come from the whole `signoff run signoff/wigmat.toml` in
-the CI run of 2026-12-23 on commit bcc7172 (`.ci/run` on a clean clone with
+the CI run of 2026-12-23 on commit 1f55722 (`.ci/run` on a clean clone with
 an empty HOME and the shared documents beside it, section 4), which ended
 SIGNOFF OPEN with every failed row in `signoff/pending`. The detector core is drawn (design notes, section 9), and
 every bench that instantiates `wigmat_core` simulates its extraction. The
@@ -167,7 +167,8 @@ lvs.
 The loop bench printed the active current at every corner (extracted core,
 schematic bank, with the counter's 7.8 uA from the flow's power report at
 10 MHz): 4.20 mA at tt, 3.25 mA at ss_cold, 3.86 mA at ss_hot and 5.70 mA at
-ff_hot, about 35 uA of it in the bank's source and drain divider. The
+ff_hot. About 35 uA of it is the bank's source and drain divider (1.8 V
+over its 52 kohm at tt, from the kit's resistor values). The
 specification sets the current at tt only. The bias cell scales the limiter
 tails with the resistors, which makes ff_hot the highest.
 
@@ -175,11 +176,11 @@ Notes on the runs:
 
 - The bank, latch, Gilbert and bias benches hold their blocks alone and
   stay on the schematic; the bank is not drawn.
-- The supply-ramp loop bench printed a junction figure of +0.372 to
-  +0.389 V over the corners, against -0.084 to -0.212 V in every loop,
-  band, capacitive-load and tester run with the supplies up. The carrier
-  runs from t = 0 in that bench while both supplies ramp from 0 V, and the
-  bank's bias settles only after VDDD is up. No row judges it. The
+- In the CI run the supply-ramp loop bench printed a junction figure of
+  +0.372 to +0.389 V over the corners, against -0.084 to -0.212 V in every
+  loop, band, capacitive-load and tester run with the supplies up. The
+  carrier runs from t = 0 in that bench while both supplies ramp from 0 V,
+  and the bank's bias settles only after VDDD is up. No row judges it. The
   datasheet's application circuit asks for 1 us from both supplies to the
   carrier (design notes, section 7).
 - The zc, ripple and core benches read DEC 3.9 ns after EN, because in a
@@ -212,13 +213,15 @@ search's cap of 50 ps was tried on the loop and tester benches and moved
 their printed figures (design notes, section 17), so they keep their 20 ps
 step.
 
-The CI run (`.ci/run` on a clean clone of commit bcc7172 with an empty
-HOME, eight cores, 2026-12-23) took 1778 s of wall time, within the 30
-minutes that CI aims at. The specification check of `signoff/wigmat.toml`
-took 1477 s and its four planted faults 191 s, the specification check of
-`signoff/wigmat_core.toml` 63 s and its fault 12 s, and 265 Python tests
-passed. The commits after bcc7172 change documents and the bank's curve
-only, and were checked by the Python tests, not by a whole CI run.
+The CI run (`.ci/run` on a clean clone of commit 1f55722 with the shared
+documents beside it and an empty HOME, eight cores, 2026-12-23) took 1610 s
+of wall time, within the 30 minutes that CI aims at. The specification
+check of `signoff/wigmat.toml` took 1343 s and its four planted faults
+166 s, the specification check of `signoff/wigmat_core.toml` 58 s and its
+fault 10 s, and 265 Python tests passed. The bank, loop, tester and model
+rows that it printed are the same, digit for digit, as in the CI run on
+commit bcc7172 (1778 s), whose circuits are the same. The commits after
+1f55722 change documents only.
 
 ## 4 Commands
 

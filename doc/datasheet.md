@@ -124,7 +124,7 @@ once (section 5.2).
 
 ## 5 Electrical characteristics
 
-Every figure below comes from the CI run of 2026-12-23 on commit bcc7172
+Every figure below comes from the CI run of 2026-12-23 on commit 1f55722
 (`signoff run signoff/wigmat.toml`, section 8), unless another run is
 named. The locked corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -20 C),
 ss_hot (1.71 V, 85 C) and ff_hot (1.89 V, 85 C), with slow passives at the
@@ -193,7 +193,8 @@ no current in the simulation.
 | Active current | 4.20 | 3.25 | 3.86 | 5.70 | mA | extracted core, schematic bank |
 
 The specification sets the active current at tt (4.6 mA or less). About
-35 uA of it is the bank's source and drain divider on VDDD. The bias cell
+35 uA of it is the bank's source and drain divider on VDDD (1.8 V over its
+52 kohm at tt, from the kit's resistor values). The bias cell
 scales the limiter tails with the resistors, which makes ff_hot the
 highest.
 
